@@ -1,0 +1,15 @@
+* barreg_localbl
+.subckt barreg_localbl lbl pre slow_n vdd vss
+
+* precharge, off while pre is high
+xpre lbl pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restores 10 fF in well under the low phase at ss
+
+* weak keeper
+xkinv_p kb lbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum feedback inverter, light load on the bitline
+xkinv_n kb lbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xkinv_p
+xkeep lbl kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about a tenth of a read stack
+
+* strong keeper, slow mode only
+xsen ks slow_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.063 pd=1.42 ps=1.14 $ enable switch, minimum
+xskeep lbl kb ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.063 pd=1.42 ps=1.14 $ about a third of a read stack at sf, against leakage at ff and 85 C
+.ends barreg_localbl
