@@ -4,15 +4,26 @@ barreg fast-mode checkerboard pattern
 .include harness.spice
 .include stimulus/pattern_fast.spice
 
-.save v(clk) v(rdata_a0) v(rdata_a1) v(rdata_a2) v(rdata_a3) v(rdata_a4) v(rdata_a5) v(rdata_a6) v(rdata_a7) v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a) v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8) v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro)
-.tran 20p {tstop} 0 50p
+* timing chains at rest with clk low, so no write pulse can start before the first edge
+.ic v(xtiming.w0)={vdd} v(xtiming.w1)=0 v(xtiming.w2)={vdd} v(xtiming.w3)=0 v(xtiming.w4)={vdd} v(xtiming.w5)=0 v(xtiming.w6)={vdd} v(xtiming.w7)=0 v(xtiming.w8)={vdd} v(xtiming.w9)=0
+
+.save v(clk) v(rdata_a0) v(rdata_a1) v(rdata_a2) v(rdata_a3) v(rdata_a4) v(rdata_a5) v(rdata_a6) v(rdata_a7)
++ v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a)
++ v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8)
++ v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro)
+* the operating point of the whole macro takes minutes, so the run starts from the preloads
+.tran 20p {tstop} 0 50p uic
 
 * power over cycles 2 to 15, each with one write and two reads
-.meas tran imacro avg i(vmacro) from={t0+2*period} to={t0+16*period}
-.meas tran power_mw param='-imacro*vdd*1e3'
+.csparam supply={vdd}
+.csparam power_from={t0+2*period}
+.csparam power_to={t0+16*period}
 
 .control
 run
+meas tran imacro avg i(vmacro) from=$&power_from to=$&power_to
+let power_mw = -imacro * supply * 1e3
+print power_mw
 set wr_singlescale
 set wr_vecnames
 wrdata pattern_fast.dat v(clk) v(rdata_a0) v(rdata_a1) v(rdata_a2) v(rdata_a3) v(rdata_a4) v(rdata_a5) v(rdata_a6) v(rdata_a7) v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a) v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8) v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b)

@@ -1,0 +1,36 @@
+barreg fast-mode worst-case reads
+.include ../spice/barreg_cells.spice
+.include ../spice/barreg_body.spice
+.include harness.spice
+.include stimulus/access_fast.spice
+
+* timing chains at rest with clk low, so no write pulse can start before the first edge
+.ic v(xtiming.w0)={vdd} v(xtiming.w1)=0 v(xtiming.w2)={vdd} v(xtiming.w3)=0 v(xtiming.w4)={vdd} v(xtiming.w5)=0 v(xtiming.w6)={vdd} v(xtiming.w7)=0 v(xtiming.w8)={vdd} v(xtiming.w9)=0
+
+.save v(clk) v(rdata_a0) v(rdata_a1) v(rdata_a2) v(rdata_a3) v(rdata_a4) v(rdata_a5) v(rdata_a6) v(rdata_a7)
++ v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a)
++ v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8)
++ v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro) v(ren_a)
++ v(rwl_a7)
+* the operating point of the whole macro takes minutes, so the run starts from the preloads
+.tran 20p {tstop} 0 50p uic
+
+* read path stages in cycle 1, the read of word 7
+.csparam half={vdd/2}
+.csparam cycle1={t0+period-1n}
+
+.control
+run
+meas tran row_gate trig v(clk) val=$&half rise=1 td=$&cycle1 targ v(ren_a) val=$&half rise=1 td=$&cycle1
+meas tran wordline trig v(ren_a) val=$&half rise=1 td=$&cycle1 targ v(rwl_a7) val=$&half rise=1 td=$&cycle1
+meas tran eval_end trig v(ren_a) val=$&half fall=1 td=$&cycle1 targ v(clk) val=$&half fall=1 td=$&cycle1
+let stage_row_gate_ns = row_gate * 1e9
+let stage_wordline_ns = wordline * 1e9
+let eval_end_margin_ns = eval_end * 1e9
+print stage_row_gate_ns stage_wordline_ns eval_end_margin_ns
+set wr_singlescale
+set wr_vecnames
+wrdata access_fast.dat v(clk) v(rdata_a0) v(rdata_a1) v(rdata_a2) v(rdata_a3) v(rdata_a4) v(rdata_a5) v(rdata_a6) v(rdata_a7) v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a) v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8) v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b)
+rusage all
+.endc
+.end

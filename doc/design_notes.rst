@@ -1,0 +1,29 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was brought up, with its cause and the fix that was made.
+
+Whole-macro operating point
+---------------------------
+
+The DC operating point of the whole macro had not converged after more than two minutes at tt, with the 512 storage nodes preloaded by ``.ic``. Every whole-macro bench now starts its transient from the preloads with ``uic``. Under ``uic`` every other node starts at 0 V, so the inverters of the write-pulse chain in barreg_timing would race and could fire a write pulse before the first clock edge. The benches therefore preset that chain to its rest state with clk low (``xtiming.w0`` to ``xtiming.w9``).
+
+Solver time
+-----------
+
+With ngspice's default sparse solver, matrix factoring and solving took 40% of an access run at tt (65 s of 157 s for 8 ns). The configuration sets ``klu``, which brought factor and solve time below 10% of the run. The remaining cost is device evaluation, about 30 ms a Newton iteration for the whole macro, twice the plan's estimate of 15 ms.
+
+Memory of a whole-macro run
+---------------------------
+
+A whole-macro run takes 4.3 GB. The PDK's continuous models define each transistor as a subcircuit that carries its own model card, so every device instance holds a full BSIM4 parameter set (about 0.7 MB). A short run of the same deck without the logic took 3.7 GB, which confirms that the cost scales with the device count. CI sizes the number of parallel sign-off runs by installed memory, one run per 5 GB.
+
+Measures evaluated twice
+------------------------
+
+A ``.meas ... param=`` line was evaluated a second time after the ``.control`` block ran, and the second evaluation printed ``failed``, which would have voided the power figure. Derived figures (power_mw and the read-path stage times) are now computed in the ``.control`` block with ``meas``, ``let`` and ``print``, with deck parameters passed in through ``.csparam``.
+
+Clock edge at start-up
+----------------------
+
+Under ``uic`` the clock pin (the output of the bench's clkbuf_4) shows one short pulse at time zero, so a measure that counts clock edges from the start picks the wrong cycle. The read-path stage measures start looking 1 ns before the edge of the cycle that they measure (``td``).
