@@ -13,7 +13,7 @@ barreg slow-mode worst-case reads
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro) v(ren_a)
 + v(rwl_a7)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
-.tran 50p {tstop} 0 2n uic
+.tran 50p {tstop} 0 5n uic
 
 * read path stages in cycle 1, the read of word 7
 .csparam half={vdd/2}
