@@ -59,9 +59,69 @@ Timing
 
 Every input except mode must be stable before the rising edge and may change 0.5 ns after it (hold time). The benches apply every input 9.5 ns before the edge at 100 MHz, so no shorter setup time is characterized. The mode limits above are the ones the fast pattern applies. Access and flag times are measured from the 50% rise of clk at the pin to the last 50% crossing of a data pin or flag in the cycle, with each output loaded by one sky130_fd_sc_hd__inv_2 input and 10 fF.
 
-TIMING_TABLE
+.. list-table:: Timing, schematic, from the access and pattern runs of the CI sign-off run
+   :header-rows: 1
+
+   * - Figure (ns)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Fast-mode access (access_fast)
+     - 0.94
+     - 1.35
+     - 0.74
+     - 1.12
+     - 0.87
+   * - Slow-mode access (access_slow)
+     - 0.91
+     - 1.38
+     - 0.74
+     - 1.13
+     - 0.86
+   * - Flag time, fast mode (pattern_fast)
+     - 1.40
+     - 2.12
+     - 1.11
+     - 1.84
+     - 1.27
+   * - Clock pin to row-gate enable (access_fast)
+     - 0.34
+     - 0.44
+     - 0.28
+     - 0.40
+     - 0.32
+   * - Row-gate enable to read wordline (access_fast)
+     - 0.10
+     - 0.15
+     - 0.09
+     - 0.14
+     - 0.09
+   * - End of eval before the falling clock edge (access_fast)
+     - 3.16
+     - 2.41
+     - 3.54
+     - 2.60
+     - 3.32
 
 Power and standby
 -----------------
 
-POWER_TABLE
+.. list-table:: Power, schematic, from pattern_fast and leakage in the CI sign-off run
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Power at 100 MHz, two reads and one write a cycle (mW)
+     - 1.12
+     - 0.87
+     - 1.49
+     - 0.85
+     - 1.46
+
+The standby current with the clock stopped low is 2.40 uA at tt and 85 C, above the 200 nA stretch target. The power limit of 1.5 mW applies at tt only.

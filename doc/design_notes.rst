@@ -27,3 +27,13 @@ Clock edge at start-up
 ----------------------
 
 Under ``uic`` the clock pin (the output of the bench's clkbuf_4) shows one short pulse at time zero, so a measure that counts clock edges from the start picks the wrong cycle. The read-path stage measures start looking 1 ns before the edge of the cycle that they measure (``td``).
+
+Standby leakage
+---------------
+
+The first cut draws 2.40 uA from its supply at tt and 85 C with the clock stopped low, twelve times the 200 nA stretch row of the specification. Block runs at the same corner put 0.76 uA in the three decoders, about 0.75 uA in the column periphery (output latches, write drivers and global bitlines), 0.26 uA in barreg_timing, 0.13 uA in the 256 cells and about 0.5 uA in the logic. Nearly all of it flows through pfet_01v8 devices that are off in standby at the minimum length of 0.15 um: a 3 um device leaks 12.5 nA there and 0.12 nA at 0.18 um. The fix planned for the next step is a length of 0.18 um on the pull-ups that are off in standby (wordline drivers, wide timing drivers, periphery pull-ups and cell pull-ups), which also eases the write. It has not been simulated yet, and the row stays open.
+
+Leakage deck integration
+------------------------
+
+With trapezoidal integration the supply current of the leakage deck rang by about 25 uA from one step to the next after the ``uic`` start, which buried a figure of a few microamperes. The leakage deck uses Gear integration and averages the current from 50 to 60 ns. A 300 ns run settled 2% lower, at 2.35 uA.

@@ -26,7 +26,28 @@ Barreg is a 16-word by 16-bit register file macro for the integer core of a sky1
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematic netlists (no block is drawn yet), with the mapped logic simulated from the PDK's cell netlists, in the CI sign-off run `signoff run signoff/barreg.toml`. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Fast pattern, bits read wrong (function_fast_tt) | 0 | 0 | tt | schematic | met |
+| Slow eight-word pattern, bits read wrong (function_slow_tt) | 0 | 0 | tt | schematic | met |
+| Fast pattern, bits read wrong (function_fast) | 0 | 0 | all five corners | schematic | met |
+| Slow pattern, bits read wrong (function_slow) | 0 | 0 | all five corners | schematic | met |
+| Fast-mode read access (access_fast) | 3.0 ns | 1.35 ns | ss | schematic, slice not drawn | met on the schematic |
+| Slow-mode read access (access_slow) | 8.0 ns | 1.38 ns | ss | schematic, slice not drawn | met on the schematic |
+| Slow-mode local bitline droop, 500 ns (droop_slow) | 150 mV | 0.58 mV | ff | schematic | met |
+| Write at 1.62 V and -40 C, fast-mode pulse (write_flip) | 50 of 50 flip | 50 of 50, slowest flip 0.20 ns in a pulse of at least 2.52 ns | ss | schematic | met |
+| Hold static noise margin, mean minus 3 sigma (hold_snm) | 250 mV | 473 mV | sf | schematic | met |
+| Power at 100 MHz, checkerboard (power) | 1.5 mW | 1.12 mW | tt | schematic | met |
+| Parity flag errors on transistors (parity_flag) | 0 | 0 | all five corners | schematic | met |
+| Parity flag errors on the model (parity_flag_model) | 0 | | | | not built |
+| Model against the extracted slice (model_agreement) | 15% | | | | not built |
+| Logic bench, reset, route and slack (logic_*) | 0 | | | | not built |
+| Stretch: fast-mode access at ss, extracted (access_fast_slow_corner) | 2.0 ns | 1.35 ns | ss | schematic, slice not drawn | met on the schematic |
+| Stretch: standby leakage at 85 C (standby_leakage) | 200 nA | 2404 nA | tt, 85 C | schematic | missed |
+
+Read access at tt is 0.93 ns in fast mode and 0.91 ns in slow mode, and the flag time at ss is 2.16 ns. The open items, with their reasons, are listed in signoff/pending.
 
 ## Setting up
 
