@@ -306,5 +306,6 @@ run
 meas tran imacro avg i(vmacro) from=50n to=60n
 let standby_na = -imacro * 1e9
 print standby_na
+rusage all
 .endc
 .end

@@ -37,3 +37,8 @@ Leakage deck integration
 ------------------------
 
 With trapezoidal integration the supply current of the leakage deck rang by about 25 uA from one step to the next after the ``uic`` start, which buried a figure of a few microamperes. The leakage deck uses Gear integration and averages the current from 50 to 60 ns. A 300 ns run settled 2% lower, at 2.35 uA.
+
+CI time
+-------
+
+The first whole CI run took 66 minutes of wall time and 256 CPU-minutes, against 240 CPU-minutes planned. The five pattern_fast runs took 101 CPU-minutes, the five pattern_slow runs 70 and the ten access runs 48. Most of the remaining 37 CPU-minutes went to the 50 write samples, about 50 s each and mostly parsing. The Newton iteration counts stayed under the plan's 3,000 a cycle (about 1,100 a 10 ns cycle in pattern_fast), so the excess comes from the cost of each iteration. Only four runs share the 8 cores at a time, because a whole-macro run needs 4.3 GB. Cheaper write samples and fewer idle steps in the slow decks are the next steps.

@@ -47,7 +47,9 @@ Every figure below comes from ngspice on the schematic netlists (no block is dra
 | Stretch: fast-mode access at ss, extracted (access_fast_slow_corner) | 2.0 ns | 1.35 ns | ss | schematic, slice not drawn | met on the schematic |
 | Stretch: standby leakage at 85 C (standby_leakage) | 200 nA | 2404 nA | tt, 85 C | schematic | missed |
 
-Read access at tt is 0.93 ns in fast mode and 0.91 ns in slow mode, and the flag time at ss is 2.16 ns. The open items, with their reasons, are listed in signoff/pending.
+Read access at tt is 0.94 ns in fast mode and 0.91 ns in slow mode (access_fast and access_slow), and the fast-mode flag time at ss is 2.12 ns (pattern_fast). The open items, with their reasons, are listed in signoff/pending.
+
+The CI sign-off run took 66 minutes of wall time and 256 CPU-minutes on 8 cores, with four runs at a time because a whole-macro run needs 4.3 GB. Each pattern_fast run took 20 to 21 minutes and 21,600 to 24,100 Newton iterations, each pattern_slow run 13 to 15 minutes and 14,700 to 16,900 iterations, and each access run 4 to 6 minutes.
 
 ## Setting up
 
