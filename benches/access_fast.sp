@@ -4,9 +4,6 @@ barreg fast-mode worst-case reads
 .include harness.spice
 .include stimulus/access_fast.spice
 
-* timing chains at rest with clk low, so no write pulse can start before the first edge
-.ic v(xtiming.w0)={vdd} v(xtiming.w1)=0 v(xtiming.w2)={vdd} v(xtiming.w3)=0 v(xtiming.w4)={vdd} v(xtiming.w5)=0 v(xtiming.w6)={vdd} v(xtiming.w7)=0 v(xtiming.w8)={vdd} v(xtiming.w9)=0
-
 .save v(clk) v(rdata_a0) v(rdata_a1) v(rdata_a2) v(rdata_a3) v(rdata_a4) v(rdata_a5) v(rdata_a6) v(rdata_a7)
 + v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a)
 + v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8)

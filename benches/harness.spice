@@ -103,3 +103,6 @@ xload_rdata_b14 rdata_b14 0 0 vddb vddb rdata_b14_load sky130_fd_sc_hd__inv_2
 cload_rdata_b14 rdata_b14 0 10f
 xload_perr_b perr_b 0 0 vddb vddb perr_b_load sky130_fd_sc_hd__inv_2
 cload_perr_b perr_b 0 10f
+
+* timing chains at rest with clk low, so no write pulse can start before the first edge
+.ic v(xtiming.w0)={vdd} v(xtiming.w1)=0 v(xtiming.w2)={vdd} v(xtiming.w3)=0 v(xtiming.w4)={vdd} v(xtiming.w5)=0 v(xtiming.w6)={vdd} v(xtiming.w7)=0 v(xtiming.w8)={vdd} v(xtiming.w9)=0

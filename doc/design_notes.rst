@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 Whole-macro operating point
 ---------------------------
 
-The DC operating point of the whole macro had not converged after more than two minutes at tt, with the 512 storage nodes preloaded by ``.ic``. Every whole-macro bench now starts its transient from the preloads with ``uic``. Under ``uic`` every other node starts at 0 V, so the inverters of the write-pulse chain in barreg_timing would race and could fire a write pulse before the first clock edge. The benches therefore preset that chain to its rest state with clk low (``xtiming.w0`` to ``xtiming.w9``).
+The DC operating point of the whole macro had not converged after more than two minutes at tt, with the 512 storage nodes preloaded by ``.ic``. Every whole-macro bench now starts its transient from the preloads with ``uic``. Under ``uic`` every other node starts at 0 V, so the inverters of the write-pulse chain in barreg_timing would race and could fire a write pulse before the first clock edge. The shared testbench harness therefore presets that chain to its rest state with clk low (``xtiming.w0`` to ``xtiming.w9``), for every whole-macro bench including leakage.
 
 Solver time
 -----------
