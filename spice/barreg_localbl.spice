@@ -10,6 +10,6 @@ xkinv_n kb lbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xkeep lbl kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about a tenth of a read stack
 
 * strong keeper, slow mode only
-xsen ks slow_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.063 pd=1.42 ps=1.14 $ enable switch, minimum
-xskeep lbl kb ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.063 pd=1.42 ps=1.14 $ about a third of a read stack at sf, against leakage at ff and 85 C
+xsen ks slow_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.096 pd=1.86 ps=1.58 $ as wide as the keeper, so the series pair is not set by the switch
+xskeep lbl kb ks vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.186 pd=1.58 ps=1.86 $ holds a 2 fF coupled dip under 150 mV at sf and 85 C, 0.57 of the 1.12 um at which fs at 85 C stops reading
 .ends barreg_localbl
