@@ -88,6 +88,9 @@ def access(name, period_ps, slow):
     preload[0] = 0x0000
     preload[7] = preload[15] = 0xFFFF
     cycles = [Cycle(word, word) for word in (0, 7, 0, 15)]
+
+    # word 7 is overwritten in the cycle that reads it, so the deck can time the write wordline against the read
+    cycles[1] = Cycle(7, 7, 7, 0, True)
     return Bench(name, period_ps, slow, preload, cycles)
 
 

@@ -8,7 +8,7 @@ barreg slow-mode worst-case reads
 + v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a)
 + v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8)
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro) v(ren_a)
-+ v(rwl_a7)
++ v(rwl_a7) v(rwl_b7) v(wwl7) v(lat)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
 .tran 50p {tstop} 0 5n uic
 
@@ -25,6 +25,14 @@ let stage_row_gate_ns = row_gate * 1e9
 let stage_wordline_ns = wordline * 1e9
 let eval_end_margin_ns = eval_end * 1e9
 print stage_row_gate_ns stage_wordline_ns eval_end_margin_ns
+
+* write wordline of word 7 against the read of word 7 and the closing latches, same cycle
+meas tran rwl_a_down when v(rwl_a7)=$&half fall=1 td=$&cycle1
+meas tran rwl_b_down when v(rwl_b7)=$&half fall=1 td=$&cycle1
+meas tran latch_down when v(lat)=$&half fall=1 td=$&cycle1
+meas tran wwl_up when v(wwl7)=$&half rise=1 td=$&cycle1
+let write_margin_ns = (wwl_up - max(max(rwl_a_down, rwl_b_down), latch_down)) * 1e9
+print write_margin_ns
 set wr_singlescale
 set wr_vecnames
 wrdata access_slow.dat v(clk) v(rdata_a0) v(rdata_a1) v(rdata_a2) v(rdata_a3) v(rdata_a4) v(rdata_a5) v(rdata_a6) v(rdata_a7) v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a) v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8) v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b)
