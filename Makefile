@@ -5,10 +5,11 @@ BENCH ?= pattern_fast
 CORNER ?= tt
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all body stimulus sim test signoff clean
 
-all: logic
+all: logic slice
 
 body:
 	python3 scripts/body.py spice/barreg_body.spice
