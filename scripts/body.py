@@ -5,7 +5,10 @@ from pathlib import Path
 
 WORDS, BITS = 16, 16
 FF_PER_UM = 0.2
-COLUMN_UM, ROW_UM = 5.0, 3.0
+
+# drawn read slice (make slice prints its size); the schematic half-column is taken to match it
+COLUMN_UM = 10.6
+SLICE_UM = 27.255
 
 
 def bus(name, width):
@@ -50,14 +53,16 @@ def body():
         lines.append(f"xwdrv{c} wbit_q{c} wbl{c} wblb{c} vdd vss barreg_wdriver")
         lines.append("")
 
-    lines += ["* wire loads at 0.2 fF/um, 5 um columns and 3 um rows"]
-    wire(bus("rwl_a", WORDS) + bus("rwl_b", WORDS) + bus("wwl", WORDS), BITS * COLUMN_UM, lines, "wordlines across 16 columns")
-    wire(bus("wbl", BITS) + bus("wblb", BITS), WORDS * ROW_UM, lines, "write bitlines along 16 rows")
-    wire([f"xslice{c}.lbl_{p}" for c in range(BITS) for p in "ab"], 8 * ROW_UM, lines, "slice local bitlines, 8 rows")
-    wire([f"lbl{p}_far{c}" for c in range(BITS) for p in "ab"], 10 * ROW_UM, lines, "halfcol local bitlines, 8 rows and the way to the nand")
-    wire([f"gbl{p}{c}" for c in range(BITS) for p in "ab"], 10 * ROW_UM, lines, "global bitlines to the sense inverters")
-    wire(["pre", "slow_n", "gpre", "lat", "lat_n"], 2 * BITS * COLUMN_UM + 50, lines, "array controls, two rows of 16 columns and the way from timing")
-    wire(["ren_a", "ren_b", "wen"], WORDS * ROW_UM + 30, lines, "row-gate enables along the decoder column")
+    # the slices' own wiring comes from their extraction, so only the half-columns and the periphery are here
+    lines += [f"* wire loads at 0.2 fF/um, {COLUMN_UM} um columns and {SLICE_UM} um half-columns"]
+    wire(bus("rwl_a", WORDS)[8:] + bus("rwl_b", WORDS)[8:] + bus("wwl", WORDS)[8:], BITS * COLUMN_UM, lines,
+         "half-column wordlines across 16 columns")
+    wire(bus("wbl", BITS) + bus("wblb", BITS), SLICE_UM, lines, "write bitlines along the half-column")
+    wire([f"lbl{p}_far{c}" for c in range(BITS) for p in "ab"], SLICE_UM, lines, "half-column local bitlines to the nand")
+    wire([f"gbl{p}{c}" for c in range(BITS) for p in "ab"], SLICE_UM, lines, "global bitlines to the sense inverters")
+    wire(["pre", "slow_n"], BITS * COLUMN_UM + 50, lines, "local bitline controls across the half-columns and from timing")
+    wire(["gpre", "lat", "lat_n"], 2 * BITS * COLUMN_UM + 50, lines, "periphery controls, two rows of 16 columns and from timing")
+    wire(["ren_a", "ren_b", "wen"], 2 * SLICE_UM + 30, lines, "row-gate enables along the decoder column")
     wire(bus("wbit_q", BITS), 40, lines, "registered bits to the write drivers")
     wire(bus("raddr_a_q", 4) + bus("raddr_b_q", 4) + bus("waddr_q", 4), 20, lines, "latched addresses to the decoders")
     wire(rdata["a"] + rdata["b"], 20, lines, "latch outputs to the pins and checkers")
