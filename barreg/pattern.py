@@ -215,13 +215,28 @@ def spice_text(bench):
         lines += pwl_lines(pin, points)
 
     lines += ["", "* preload"]
-    for word, value in enumerate(bench.preload):
+    lines += preload_lines(bench.preload)
+    return "\n".join(lines) + "\n"
+
+
+def preload_lines(preload):
+    lines = []
+    for word, value in enumerate(preload):
         lines.append(f"* word {word}, 0x{value:04x}")
         for bit in range(WORDS):
             node = cell_node(word, bit)
             one = value >> bit & 1
             lines.append(f".ic v({node}.q)={level(one)} v({node}.qb)={level(not one)}")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def leakage_preload():
+    return [stored(inverse_checker_data(word)) for word in range(WORDS)]
+
+
+def leakage_text():
+    lines = [f"* {BANNER}", "* checkerboard preload of the leakage bench", ""]
+    return "\n".join(lines + preload_lines(leakage_preload())) + "\n"
 
 
 def plan_text(bench):
@@ -240,11 +255,14 @@ def write_all(folder):
             path = folder / (bench.name + suffix)
             path.write_text(text)
             written.append(path)
+    path = folder / "leakage.spice"
+    path.write_text(leakage_text())
+    written.append(path)
     return written
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m barreg.pattern", description="Write the stimulus and read plans of the transistor benches.")
+    parser = argparse.ArgumentParser(prog="python3 -m barreg.pattern", description="Write the stimulus, preloads and read plans of the transistor benches.")
     parser.add_argument("--out", type=Path, default=STIMULUS, help="folder for the files (default: benches/stimulus)")
     arguments = parser.parse_args(argv)
     for path in write_all(arguments.out):

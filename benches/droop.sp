@@ -10,74 +10,110 @@ barreg slow-mode local bitline droop over a 500 ns evaluate phase
 .include ../spice/barreg_timing.spice
 .csparam vtop={vdd}
 
-* supplies
-vsupply vdd 0 {vdd}
-vground vss 0 0
+* supplies, the bench drivers on their own source
+vmacro vdd 0 {vdd}
+vgnd vss 0 0
+vbench vddb 0 {vdd}
 
 * 1 MHz clock, high from 10 ns to 510 ns
-vclk clk_src 0 pwl(0 0 10n 0 10.1n {vdd} 510n {vdd} 510.1n 0)
-xbuf_clk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+v_clk clk_src 0 pwl(0 0 10n 0 10.1n {vdd} 510n {vdd} 510.1n 0)
+xdrv_clk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
 
 * slow mode, no write
-vmode mode 0 {vdd}
-vwe we_q 0 0
-vwbit wbit 0 0
+v_mode mode_src 0 pwl(0 {vdd})
+xdrv_mode mode_src 0 0 vddb vddb mode sky130_fd_sc_hd__buf_2
+v_we we_src 0 pwl(0 0)
+xdrv_we we_src 0 0 vddb vddb we_q sky130_fd_sc_hd__buf_2
 
-* read address a, word 3
-vraddr_a0 raddr_a0 0 {vdd}
-vraddr_a1 raddr_a1 0 {vdd}
-vraddr_a2 raddr_a2 0 0
-vraddr_a3 raddr_a3 0 0
+* The buffer output stands in for the data register, so it toggles just after the rising edge
+* and the write bitlines switch beside the held line while it is evaluated.
+v_wdata wdata_src 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0)
+xdrv_wdata wdata_src 0 0 vddb vddb wbit sky130_fd_sc_hd__buf_2
 
-* timing and port a decoder
+* port a reads word 3, which holds 0, and port b reads word 2, which holds 1
+v_raddr_a0 raddr_a0_src 0 pwl(0 {vdd})
+xdrv_raddr_a0 raddr_a0_src 0 0 vddb vddb raddr_a0 sky130_fd_sc_hd__buf_2
+v_raddr_a1 raddr_a1_src 0 pwl(0 {vdd})
+xdrv_raddr_a1 raddr_a1_src 0 0 vddb vddb raddr_a1 sky130_fd_sc_hd__buf_2
+v_raddr_a2 raddr_a2_src 0 pwl(0 0)
+xdrv_raddr_a2 raddr_a2_src 0 0 vddb vddb raddr_a2 sky130_fd_sc_hd__buf_2
+v_raddr_a3 raddr_a3_src 0 pwl(0 0)
+xdrv_raddr_a3 raddr_a3_src 0 0 vddb vddb raddr_a3 sky130_fd_sc_hd__buf_2
+v_raddr_b0 raddr_b0_src 0 pwl(0 0)
+xdrv_raddr_b0 raddr_b0_src 0 0 vddb vddb raddr_b0 sky130_fd_sc_hd__buf_2
+v_raddr_b1 raddr_b1_src 0 pwl(0 {vdd})
+xdrv_raddr_b1 raddr_b1_src 0 0 vddb vddb raddr_b1 sky130_fd_sc_hd__buf_2
+v_raddr_b2 raddr_b2_src 0 pwl(0 0)
+xdrv_raddr_b2 raddr_b2_src 0 0 vddb vddb raddr_b2 sky130_fd_sc_hd__buf_2
+v_raddr_b3 raddr_b3_src 0 pwl(0 0)
+xdrv_raddr_b3 raddr_b3_src 0 0 vddb vddb raddr_b3 sky130_fd_sc_hd__buf_2
+
+* timing and read decoders
 xtiming clk mode we_q clk_l ren_a ren_b pre lat lat_n gpre wen slow_n vdd vss barreg_timing
 xdec_a raddr_a0 raddr_a1 raddr_a2 raddr_a3 ren_a rwl_a0 rwl_a1 rwl_a2 rwl_a3 rwl_a4 rwl_a5 rwl_a6 rwl_a7 rwl_a8 rwl_a9 rwl_a10 rwl_a11 rwl_a12 rwl_a13 rwl_a14 rwl_a15 vdd vss barreg_decoder
+xdec_b raddr_b0 raddr_b1 raddr_b2 raddr_b3 ren_b rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15 vdd vss barreg_decoder
 
 * one column
-xslice rwl_a0 rwl_a1 rwl_a2 rwl_a3 rwl_a4 rwl_a5 rwl_a6 rwl_a7 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb lbla_far lblb_far pre slow_n nand_a nand_b vdd vss barreg_slice
-xhalf rwl_a8 rwl_a9 rwl_a10 rwl_a11 rwl_a12 rwl_a13 rwl_a14 rwl_a15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb lbla_far lblb_far pre slow_n vdd vss barreg_halfcol
+xslice rwl_a0 rwl_a1 rwl_a2 rwl_a3 rwl_a4 rwl_a5 rwl_a6 rwl_a7 rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 vss vss vss vss vss vss vss vss wbl wblb lbla_far lblb_far pre slow_n nand_a nand_b vdd vss barreg_slice
+xhalf rwl_a8 rwl_a9 rwl_a10 rwl_a11 rwl_a12 rwl_a13 rwl_a14 rwl_a15 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15 vss vss vss vss vss vss vss vss wbl wblb lbla_far lblb_far pre slow_n vdd vss barreg_halfcol
 xgbla nand_a gpre gbla sense_a vdd vss barreg_globalbl
 xgblb nand_b gpre gblb sense_b vdd vss barreg_globalbl
 xlata sense_a lat lat_n rdata_a vdd vss barreg_outlatch
 xlatb sense_b lat lat_n rdata_b vdd vss barreg_outlatch
 xwdrv wbit wbl wblb vdd vss barreg_wdriver
 
-* wire loads as in the macro
-cw_rwl_a0 rwl_a0 vss 16f
-cw_rwl_a1 rwl_a1 vss 16f
-cw_rwl_a2 rwl_a2 vss 16f
-cw_rwl_a3 rwl_a3 vss 16f
-cw_rwl_a4 rwl_a4 vss 16f
-cw_rwl_a5 rwl_a5 vss 16f
-cw_rwl_a6 rwl_a6 vss 16f
-cw_rwl_a7 rwl_a7 vss 16f
-cw_rwl_a8 rwl_a8 vss 16f
-cw_rwl_a9 rwl_a9 vss 16f
-cw_rwl_a10 rwl_a10 vss 16f
-cw_rwl_a11 rwl_a11 vss 16f
-cw_rwl_a12 rwl_a12 vss 16f
-cw_rwl_a13 rwl_a13 vss 16f
-cw_rwl_a14 rwl_a14 vss 16f
-cw_rwl_a15 rwl_a15 vss 16f
-cw_wbl wbl vss 9.6f
-cw_wblb wblb vss 9.6f
-cw_xslice_lbl_a xslice.lbl_a vss 4.8f
-cw_xslice_lbl_b xslice.lbl_b vss 4.8f
-cw_lbla_far lbla_far vss 6f
-cw_lblb_far lblb_far vss 6f
-cw_gbla gbla vss 6f
-cw_gblb gblb vss 6f
-cw_pre pre vss 42f
-cw_slow_n slow_n vss 42f
-cw_gpre gpre vss 42f
-cw_lat lat vss 42f
-cw_lat_n lat_n vss 42f
-cw_ren_a ren_a vss 15.6f
+* wire loads as in the macro, the slice rows with the other 15 columns' share, and none inside the slice,
+* whose extracted netlist holds its own
+cw_rwl_a0 rwl_a0 vss 31.8f
+cw_rwl_a1 rwl_a1 vss 31.8f
+cw_rwl_a2 rwl_a2 vss 31.8f
+cw_rwl_a3 rwl_a3 vss 31.8f
+cw_rwl_a4 rwl_a4 vss 31.8f
+cw_rwl_a5 rwl_a5 vss 31.8f
+cw_rwl_a6 rwl_a6 vss 31.8f
+cw_rwl_a7 rwl_a7 vss 31.8f
+cw_rwl_a8 rwl_a8 vss 33.9f
+cw_rwl_a9 rwl_a9 vss 33.9f
+cw_rwl_a10 rwl_a10 vss 33.9f
+cw_rwl_a11 rwl_a11 vss 33.9f
+cw_rwl_a12 rwl_a12 vss 33.9f
+cw_rwl_a13 rwl_a13 vss 33.9f
+cw_rwl_a14 rwl_a14 vss 33.9f
+cw_rwl_a15 rwl_a15 vss 33.9f
+cw_rwl_b0 rwl_b0 vss 31.8f
+cw_rwl_b1 rwl_b1 vss 31.8f
+cw_rwl_b2 rwl_b2 vss 31.8f
+cw_rwl_b3 rwl_b3 vss 31.8f
+cw_rwl_b4 rwl_b4 vss 31.8f
+cw_rwl_b5 rwl_b5 vss 31.8f
+cw_rwl_b6 rwl_b6 vss 31.8f
+cw_rwl_b7 rwl_b7 vss 31.8f
+cw_rwl_b8 rwl_b8 vss 33.9f
+cw_rwl_b9 rwl_b9 vss 33.9f
+cw_rwl_b10 rwl_b10 vss 33.9f
+cw_rwl_b11 rwl_b11 vss 33.9f
+cw_rwl_b12 rwl_b12 vss 33.9f
+cw_rwl_b13 rwl_b13 vss 33.9f
+cw_rwl_b14 rwl_b14 vss 33.9f
+cw_rwl_b15 rwl_b15 vss 33.9f
+cw_wbl wbl vss 5.45f
+cw_wblb wblb vss 5.45f
+cw_lbla_far lbla_far vss 5.45f
+cw_lblb_far lblb_far vss 5.45f
+cw_gbla gbla vss 5.45f
+cw_gblb gblb vss 5.45f
+cw_pre pre vss 43.9f
+cw_slow_n slow_n vss 43.9f
+cw_gpre gpre vss 77.8f
+cw_lat lat vss 77.8f
+cw_lat_n lat_n vss 77.8f
+cw_ren_a ren_a vss 16.9f
+cw_ren_b ren_b vss 16.9f
 cw_wbit wbit vss 8f
 cw_rdata_a rdata_a vss 4f
 cw_rdata_b rdata_b vss 4f
 
-* selected cell holds 0, every other cell of the column holds 1
+* word 3 holds 0, every other cell of the column holds 1
 .ic v(xslice.xcell0.q)={vdd} v(xslice.xcell0.qb)=0
 .ic v(xslice.xcell1.q)={vdd} v(xslice.xcell1.qb)=0
 .ic v(xslice.xcell2.q)={vdd} v(xslice.xcell2.qb)=0
@@ -95,7 +131,7 @@ cw_rdata_b rdata_b vss 4f
 .ic v(xhalf.xcell6.q)={vdd} v(xhalf.xcell6.qb)=0
 .ic v(xhalf.xcell7.q)={vdd} v(xhalf.xcell7.qb)=0
 
-.save v(clk) v(rwl_a3) v(xslice.lbl_a)
+.save v(clk) v(rwl_a3) v(rwl_b2) v(xslice.lbl_a) v(xslice.lbl_b) v(wbl)
 .tran 100p 530n 0 5n
 
 .control
@@ -105,16 +141,37 @@ let half = vtop / 2
 * evaluate phase
 meas tran t_rise when v(clk)=$&half rise=1
 meas tran t_fall when v(clk)=$&half fall=1
-meas tran rwl_mid find v(rwl_a3) at=260n
+let t_tail = t_rise + 5n
+meas tran rwl_a_mid find v(rwl_a3) at=260n
+meas tran rwl_b_mid find v(rwl_b2) at=260n
+
+* the aggressors must have switched
+meas tran lbl_b_low min v(xslice.lbl_b) from=$&t_rise to=$&t_fall
+meas tran wbl_start find v(wbl) at=$&t_rise
+meas tran wbl_tail find v(wbl) at=$&t_tail
+let aggressors = rwl_a_mid gt half and rwl_b_mid gt half and lbl_b_low lt half and wbl_start gt half and wbl_tail lt half
 
 * droop from the precharged level
 meas tran lbl_start find v(xslice.lbl_a) at=$&t_rise
 meas tran lbl_low min v(xslice.lbl_a) from=$&t_rise to=$&t_fall
-if rwl_mid gt half
-  let droop_mv = (lbl_start - lbl_low) * 1e3
-  print droop_mv
-else
-  echo the read wordline of word 3 is low in the evaluate phase, so no droop is given
+meas tran lbl_edge_low min v(xslice.lbl_a) from=$&t_rise to=$&t_tail
+meas tran lbl_tail_start find v(xslice.lbl_a) at=$&t_tail
+meas tran lbl_tail_low min v(xslice.lbl_a) from=$&t_tail to=$&t_fall
+
+* meas min looks only at time points inside the window, so the level at its start is folded in
+if lbl_tail_low gt lbl_tail_start
+  let lbl_tail_low = lbl_tail_start
 end
+if aggressors
+  let droop_mv = (lbl_start - lbl_low) * 1e3
+  let edge_dip_mv = (lbl_start - lbl_edge_low) * 1e3
+  let tail_droop_mv = (lbl_tail_start - lbl_tail_low) * 1e3
+  print droop_mv
+  print edge_dip_mv
+  print tail_droop_mv
+else
+  echo a wordline, the port b bitline or the write bitline did not switch as planned, so no droop is given
+end
+rusage all
 .endc
 .end
