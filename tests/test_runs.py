@@ -20,7 +20,8 @@ def test_iterations_and_minutes(tmp_path):
     log(tmp_path, "access_slow", "ss", "Transient iterations = 77\nTotal elapsed time (seconds) = 30 \n")
     done = run(tmp_path)
     assert done.returncode == 0
-    rows = {line.split()[0] + " " + line.split()[1]: line.split()[2:] for line in done.stdout.splitlines()[1:]}
+    table = done.stdout.split("\n\n")[0]
+    rows = {line.split()[0] + " " + line.split()[1]: line.split()[2:] for line in table.splitlines()[1:]}
     assert rows["pattern_fast tt"] == ["1234", "1.5"]
     assert rows["access_slow ss"] == ["77", "0.5"]
 
@@ -35,3 +36,17 @@ def test_unfinished_run_fails(tmp_path):
 def test_no_runs_fails(tmp_path):
     done = run(tmp_path)
     assert done.returncode == 1
+
+
+def test_minutes_of_every_bench(tmp_path):
+    log(tmp_path, "access_fast", "tt", "Transient iterations = 10\nTotal elapsed time (seconds) = 120 \n")
+    log(tmp_path, "access_fast", "ss", "Transient iterations = 10\nTotal elapsed time (seconds) = 60 \n")
+    log(tmp_path, "hold_snm", "tt_sample_1", "no timing here\n")
+    log(tmp_path / "barreg" / "faults" / "stuck", "access_fast", "ss", "Transient iterations = 10\nTotal elapsed time (seconds) = 30 \n")
+    done = run(tmp_path)
+    assert done.returncode == 0
+    summary = {line.rsplit(None, 3)[0]: line.split()[-3:] for line in done.stdout.split("\n\n")[1].splitlines()[1:]}
+    assert summary["access_fast"] == ["2", "2", "3.0"]
+    assert summary["access_fast (stuck)"] == ["1", "1", "0.5"]
+    assert summary["hold_snm"] == ["1", "0", "0.0"]
+    assert summary["all timed runs"] == ["4", "3", "3.5"]
