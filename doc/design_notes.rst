@@ -42,3 +42,20 @@ CI time
 -------
 
 The first whole CI run took 66 minutes of wall time and 256 CPU-minutes, against 240 CPU-minutes planned. The five pattern_fast runs took 101 CPU-minutes, the five pattern_slow runs 70 and the ten access runs 48. Most of the remaining 37 CPU-minutes went to the 50 write samples, about 50 s each and mostly parsing. The Newton iteration counts stayed under the plan's 3,000 a cycle (about 1,100 a 10 ns cycle in pattern_fast), so the excess comes from the cost of each iteration. Only four runs share the 8 cores at a time, because a whole-macro run needs 4.3 GB. Cheaper write samples and fewer idle steps in the slow decks are the next steps.
+
+Strong keeper that did nothing
+------------------------------
+
+In the first cut the strong keeper (0.42/0.5 um) sat in series with a minimum enable switch (0.42/0.15 um), and the pair was weaker than the weak keeper's feedback path suggests. Enabling it in a fast-mode read moved access by about 0.01 ns, so no row could see it. The keeper is now sized from the noise on a held line. A slice-level study (one schematic slice, its two local bitline heads, two global bitline loads) put the dip of a held lbl_a at sf and 85 C at 23 mV from charge sharing alone and 143 mV with 2 fF of coupling to the other port's falling bitline, with a 0.64/0.15 um keeper and an enable of the same size (198 mV with 0.42 um). 0.64 um is the smallest width that holds that dip under 150 mV, a third of the PMOS threshold of the NAND2. The read stops at 1.12 um at fs and 85 C, 1.23 um at ss and 85 C, about 1.6 um at fs and -40 C and about 2.0 um at ss and -40 C (nominal, schematic), so the chosen width is 0.57 of the tightest cliff. The drawn slice keeps the two local bitlines 0.23 fF apart, well under the 2 fF of the study.
+
+keeper_contention (ss and fs, 50 samples each) and keeper_contention_hot (fs at 85 C, 50 samples) hold that margin under mismatch on the extracted slice: every sample must trip its NAND2 within the 4.0 ns that the plan budgets for the slow-mode local bitline stage. ``signoff sim signoff/barreg.toml contention --corner fs`` gave 0.41 to 0.60 ns at fs and 0.45 to 0.68 ns at fs and 85 C.
+
+Keeper enabled in fast mode
+---------------------------
+
+A strong keeper enabled in fast mode (slow_n driven from the latched mode instead of its complement) was run once as a candidate fault, in a copy of the schematic macro: access_fast at ss rose from 1.318 ns to 1.387 ns, which meets both access rows. It is not kept as a fault. The planted keeper fault draws the strong keeper and its enable at the NAND2's 1.26/0.15 um in the layout script, and the slice then never reads a 1 at fs and 85 C (lbl_ns is given the whole 5 ns window), against 1.10 ns at fs and 0.80 ns at ss. It fails keeper_contention_hot.
+
+Write wordline before the latches close
+---------------------------------------
+
+In slow mode eval ends at the falling clock edge, and the first cut started the write pulse at that same edge. A block-level timing bench (barreg_timing, the three decoders, 32 output latches and lumped array loads) put the write wordline 0.08 to 0.15 ns ahead of the later of the read wordline fall and the latch close, at every corner and crossing that was run. The write enable now starts from tap w2 of the write pulse chain, three stages after the falling clock, and ends at w9 as before. The same bench then gave a margin of 0.37 ns (ff at 1.98 V and -40 C) to 0.89 ns (sf at 1.62 V and -40 C), a write pulse of 0.82 to 1.82 ns, and a write wordline that falls at most 3.34 ns after the falling clock edge. access_fast and access_slow print the margin as write_margin_ns, and the rows read_before_write_fast and read_before_write_slow hold it to 0.1 ns.
