@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed twice before and during the first cut, by reading and arithmetic only. The table keeps every finding that held, with its fix and the test or run that covers it. Findings R1 to R8 came from the first review of the architecture, R9 to R11 from a second reading of the plan and the specification.
+The plan of the macro was reviewed before and during the first cut by reading and arithmetic, and the first cut was then reviewed again with block-level simulations at single corners. The table keeps every finding that held, with its fix and the test or run that covers it. Findings R1 to R8 came from the first review of the architecture, R9 to R11 from a second reading of the plan and the specification, and R12 to R22 from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan of the macro was reviewed twice before and during the first cut, by rea
      - high
      - The preloads named paths such as ``xdut.xcol3.xslice.xcell5.q``. Once the slice is extracted flat that node is ``xcell5_q``, and the sign-off tool renames a path only where the slice sits at deck level, so the preload would be lost with a warning that voids the run.
      - spice/barreg_body.spice holds every block as deck-level instance lines, the benches include it at deck level, and spice/barreg.spice wraps it as the product subcircuit.
-     - The pattern and access decks preload ``xslice<b>.xcell<w>.q`` at deck level and read words 0 to 7 back. The slice is not drawn yet, so the renamed paths have not been exercised.
+     - The pattern and access decks preload ``xslice<b>.xcell<w>.q`` at deck level and read words 0 to 7 back, and they now run on the extracted slice, whose preloads signoff renames to ``xslice<b>.xcell<w>_q`` (function_fast, function_slow).
    * - R4
      - high
      - Both planted circuit faults of the plan passed their rows. A pull-up as wide as the pass gate still writes at ss, and an unkept local bitline droops only tens of millivolts at ff and 85 C.
-     - The keeper fault enables the strong keeper in fast mode, and the write fault takes the write pulse from the first tap of its delay chain. Each must be shown to fail its row by a run before it is committed.
-     - Not built yet. Both faults are listed as open items.
+     - Both faults were replaced (R12, R13). Each planted fault is shown to fail its row by a run before it is committed.
+     - The faults check of signoff run: strong_keeper_size fails keeper_contention_hot, write_complement fails write_flip, keeper_gate_net fails lvs of the slice.
    * - R5
      - medium
      - Clock to wordline was under-budgeted. Eval drives about 0.3 pF through an input buffer, the pulse gate, the mode select and three or four driver stages, and the eval width bound ignored the insertion delay.
@@ -61,9 +61,64 @@ The plan of the macro was reviewed twice before and during the first cut, by rea
      - medium
      - Slow mode had no maximum frequency. At 80 MHz with mode high, the output latches close on the precharged state before a slow-mode read arrives.
      - The datasheet limits slow mode to clocks of 1 to 50 MHz (a high phase of at least 9 ns). Fast mode serves clocks above that, up to 100 MHz.
-     - Documentation only. The slow benches run at 1 MHz, so the 50 MHz end of the slow range is not simulated.
+     - pattern_slow at 1 MHz in CI, and at 50 MHz at ss and ff outside CI (the crossings table).
    * - R11
      - medium
      - A mode change just after the falling clock edge could reopen the output latches. The merge gate sees the clock through buffers, so with mode rising 0.05 ns after the edge it would select a clock that is still high and pulse eval, and a read 1 could turn into a 0 before the next edge.
      - barreg_timing passes mode through a latch that is open only while its own buffered clock is low, so a change reaches the merge gate after eval has ended. Mode may change from 0.05 ns after the falling edge until 1.0 ns before the rising edge.
      - pattern_fast pulses mode high in the low phases of cycles 18 and 19, rising 0.05 ns after the falling edge and falling 1.0 ns before the next rising edge, and the reads of cycles 18 to 20 are judged (function_fast_tt, function_fast).
+   * - R12
+     - high
+     - The strong keeper was inert. Tying slow_n low in a fast-mode read moved access by 11 ps at ss, slow access was 1.38 ns against a 6.0 ns budget, and the planned keeper fault passed every row. A minimum enable switch in series limited the keeper.
+     - The keeper and its enable are 0.64/0.15 um, the smallest that holds the dip of a held line under 150 mV with 2 fF of coupling to the other port's falling bitline at sf and 85 C. The read stops at 1.12 um at fs and 85 C (nominal), so the keeper is 0.57 of that width. A keeper enabled in fast mode cost 0.07 ns at ss and is not kept as a fault.
+     - keeper_contention (ss and fs) and keeper_contention_hot (fs at 85 C), 50 samples each on the extracted slice, every sample within 4.0 ns. access_slow at every corner. The fault strong_keeper_size fails keeper_contention_hot.
+   * - R13
+     - high
+     - The planned write fault passed write_flip. A write pulse from the first tap of the chain still lasted 0.76 ns at ss against a 0.16 ns flip.
+     - The write fault swaps the bitline ports of the write driver, so the complement bitline is driven with the true polarity.
+     - The faults check: write_complement fails write_flip (no sample flips).
+   * - R14
+     - medium
+     - droop_slow passed with no keeper at all, and its worst point was an edge transient within 3 ns of the rising edge.
+     - The droop deck prints the edge dip and the tail droop apart, reads a 1 on port b beside the held line and toggles the write bitlines during the phase. Leakage alone does not droop the line (design notes).
+     - droop_slow at ff on the extracted slice. slice_droop on the extracted slice alone. The no-keeper runs in the design notes.
+   * - R15
+     - medium
+     - CI took 256 CPU-minutes, and the planned faults and model would have added about 90, far beyond 120 minutes on a 2-core machine.
+     - Integration settings of each whole-macro deck from a convergence check, a write sample of one 100 MHz cycle at about 10 CPU-s, and faults on short benches (contention, write, lvs of the slice).
+     - CI prints its CPU and wall time and the ngspice minutes of every bench (scripts/runs.py).
+   * - R16
+     - medium
+     - In slow mode the write wordline rose 0.11 to 0.15 ns before the output latches closed.
+     - The write enable starts at tap w2 of the write pulse chain, three stages after the falling clock.
+     - read_before_write_fast and read_before_write_slow (write_margin_ns of access_fast and access_slow, at least 0.1 ns at every corner). pattern_slow's same-address reads (function_slow).
+   * - R17
+     - low
+     - No setup or hold time was given for any input. A read address changed at the clock edge gave a runt on the old row.
+     - Setup and hold of every input in both modes are to be characterised by a deck outside CI and given in the datasheet.
+     - Not done yet. It is listed as setup_hold in signoff/pending.
+   * - R18
+     - medium
+     - The wire loads assumed 5 um columns and 3 um rows.
+     - scripts/body.py takes the drawn slice's 10.6 um column width and 27.255 um height for the wires that cross the array, and the slices' own wiring comes from their extraction.
+     - access_fast and access_slow at every corner with the extracted slice.
+   * - R19
+     - medium
+     - The timing figures were not converged in the time step (access_fast at tt 0.9427 ns with a 50 ps maximum step against 0.9046 ns with 12.5 ps).
+     - Each whole-macro deck's integration settings come from a convergence check (design notes).
+     - The convergence runs in the design notes. access_fast and access_slow at every corner.
+   * - R20
+     - high
+     - In this kit fs is the slow-NMOS, fast-PMOS corner, and the lock had paired it with 1.98 V and 85 C, so the hardest case for a write and for a keeper was never simulated.
+     - The lock pairs fs with 1.62 V, -40 C and high res and cap, and sf with 1.98 V, 85 C and low. The keeper's margin is judged at ss and fs.
+     - Every row at the new fs and sf. keeper_contention at fs. The write at fs in the crossings table.
+   * - R21
+     - medium
+     - Once the slice is drawn, a patch on a schematic block reaches only the half-columns, and a layout fault listed without lvs or a build key would be judged against the clean GDS.
+     - Faults that change the slice are patches on layout/barreg_slice.tcl with build = "make slice". The layout fault sits in signoff/barreg_slice.toml, which has lvs.
+     - The faults check of both configurations.
+   * - R22
+     - medium
+     - A model bench listing only barreg_slice and including the schematic blocks from spice/ would silently simulate the schematic slice.
+     - The model bench will list every block it uses and include nothing from spice/.
+     - Not built yet. The model is listed in signoff/pending.
