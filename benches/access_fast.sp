@@ -10,7 +10,9 @@ barreg fast-mode worst-case reads
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro) v(ren_a)
 + v(rwl_a7) v(rwl_b7) v(wwl7) v(lat)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
-.tran 20p {tstop} 0 50p uic
+* trtol sets the accuracy of the read timing, the maximum step hardly at all
+.options trtol=2
+.tran 20p {tstop} 0 500p uic
 
 * read path stages in cycle 1, the read of word 7
 .csparam half={vdd/2}

@@ -10,7 +10,9 @@ barreg slow-mode worst-case reads
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro) v(ren_a)
 + v(rwl_a7) v(rwl_b7) v(wwl7) v(lat)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
-.tran 50p {tstop} 0 5n uic
+* trtol sets the accuracy of the read timing, and the long step only spans the idle phases
+.options trtol=1
+.tran 50p {tstop} 0 50n uic
 
 * read path stages in cycle 1, the read of word 7
 .csparam half={vdd/2}

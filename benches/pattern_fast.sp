@@ -9,7 +9,8 @@ barreg fast-mode checkerboard pattern
 + v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8)
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
-.tran 20p {tstop} 0 50p uic
+* bits are sampled far from any edge, so the default trtol will do
+.tran 20p {tstop} 0 500p uic
 
 * power over cycles 2 to 15, each with one write and two reads
 .csparam supply={vdd}

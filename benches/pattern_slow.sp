@@ -9,7 +9,8 @@ barreg slow-mode eight-word pattern
 + v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8)
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
-.tran 50p {tstop} 0 5n uic
+* bits are sampled far from any edge, and a long step skips the idle phases
+.tran 50p {tstop} 0 200n uic
 
 .control
 run
