@@ -59,3 +59,79 @@ Write wordline before the latches close
 ---------------------------------------
 
 In slow mode eval ends at the falling clock edge, and the first cut started the write pulse at that same edge. A block-level timing bench (barreg_timing, the three decoders, 32 output latches and lumped array loads) put the write wordline 0.08 to 0.15 ns ahead of the later of the read wordline fall and the latch close, at every corner and crossing that was run. The write enable now starts from tap w2 of the write pulse chain, three stages after the falling clock, and ends at w9 as before. The same bench then gave a margin of 0.37 ns (ff at 1.98 V and -40 C) to 0.89 ns (sf at 1.62 V and -40 C), a write pulse of 0.82 to 1.82 ns, and a write wordline that falls at most 3.34 ns after the falling clock edge. access_fast and access_slow print the margin as write_margin_ns, and the rows read_before_write_fast and read_before_write_slow hold it to 0.1 ns.
+
+Time-step convergence of the whole-macro decks
+----------------------------------------------
+
+The first cut's access figures were not converged in the time step: access_fast at tt read 0.9427 ns with a 50 ps maximum step and 0.9046 ns with 12.5 ps. The truncation-error tolerance, not the maximum step, sets the accuracy of these decks, so each deck now sets trtol and a maximum step from a convergence check. The runs below were made on the first-cut circuit with ``signoff sim signoff/barreg.toml BENCH --corner C`` and one setting changed at a time. The reference of each timing deck is trtol=1 with the tighter maximum step, and CPU-s counts signoff and ngspice together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - Settings
+     - Figure
+     - Against the reference
+     - CPU-s
+   * - access_fast, tt
+     - trtol=1, 200 ps (reference)
+     - access_ns 0.9047
+     -
+     - 320
+   * - access_fast, tt
+     - trtol=2, 500 ps (chosen)
+     - access_ns 0.9070
+     - +0.25%, stages within 0.56%
+     - 246
+   * - access_fast, tt
+     - trtol=3, 500 ps
+     - access_ns 0.9157
+     - +1.22%
+     - 202
+   * - access_fast, ss
+     - trtol=1, 200 ps (reference)
+     - access_ns 1.3303
+     -
+     - 321
+   * - access_fast, ss
+     - trtol=2, 500 ps (chosen)
+     - access_ns 1.3304
+     - +0.01%, stages within 0.33%
+     - 261
+   * - access_slow, tt
+     - trtol=1, 5 ns (reference)
+     - access_ns 0.8931
+     -
+     - 388
+   * - access_slow, tt and ss
+     - trtol=1, 50 ns (chosen)
+     - access_ns 0.8931 and 1.3186
+     - 0.00% at both
+     - 257 and 273
+   * - access_slow, ss
+     - trtol=2, 50 ns
+     - eval_end_margin_ns
+     - +1.22%
+     - 236
+   * - pattern_fast, tt
+     - default trtol, 50 ps (reference)
+     - power_mw 1.1163, errors 0
+     -
+     - 1091
+   * - pattern_fast, tt
+     - default trtol, 500 ps (chosen)
+     - power_mw 1.1218, errors 0
+     - +0.49%
+     - 690
+   * - pattern_slow, tt
+     - default trtol, 5 ns (first cut)
+     - errors 0, flag_errors 0
+     -
+     - 753
+   * - pattern_slow, tt
+     - default trtol, 200 ns (chosen)
+     - errors 0, flag_errors 0
+     - unchanged
+     - 389
+
+A tighter pattern_fast run (trtol=1, 200 ps) moved power by only 0.02% from the reference, so the reference stands for power. The pattern decks still print access_ns and perr_ns, which are not converged at their settings (pattern_fast's access_ns is 0.9027 ns at trtol=1 and 0.9375 ns as chosen). No row judges them, and the access decks are the source of every timing figure. pattern_slow spends nearly all of its time at the 24 clock edges and the input changes after them (about 330 Newton iterations an edge), which no maximum step removes. About 40 CPU-s of every whole-macro run is netlist expansion and parsing before the transient starts, whatever the settings.
