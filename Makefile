@@ -1,5 +1,5 @@
 CONFIG := signoff/barreg.toml
-BENCHES := pattern_fast pattern_slow access_fast access_slow droop write hold_snm leakage
+BENCHES := pattern_fast pattern_slow access_fast access_slow droop write hold_snm leakage contention
 CORNERS := tt ss ff sf fs
 BENCH ?= pattern_fast
 CORNER ?= tt

@@ -11,7 +11,8 @@ barreg fast-mode worst-case reads
 + v(rwl_a7) v(rwl_b7) v(wwl7) v(lat)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
 * trtol sets the accuracy of the read timing, the maximum step hardly at all
-.options trtol=2
+* bypass skips the evaluation of devices whose terminals have not moved, with the same figures
+.options trtol=2 bypass=1
 .tran 20p {tstop} 0 500p uic
 
 * read path stages in cycle 1, the read of word 7

@@ -10,6 +10,8 @@ barreg fast-mode checkerboard pattern
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
 * bits are sampled far from any edge, so the default trtol will do
+* bypass skips the evaluation of devices whose terminals have not moved
+.options bypass=1
 .tran 20p {tstop} 0 500p uic
 
 * power over cycles 2 to 15, each with one write and two reads

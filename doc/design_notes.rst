@@ -135,3 +135,8 @@ The first cut's access figures were not converged in the time step: access_fast 
      - 389
 
 A tighter pattern_fast run (trtol=1, 200 ps) moved power by only 0.02% from the reference, so the reference stands for power. The pattern decks still print access_ns and perr_ns, which are not converged at their settings (pattern_fast's access_ns is 0.9027 ns at trtol=1 and 0.9375 ns as chosen). No row judges them, and the access decks are the source of every timing figure. pattern_slow spends nearly all of its time at the 24 clock edges and the input changes after them (about 330 Newton iterations an edge), which no maximum step removes. About 40 CPU-s of every whole-macro run is netlist expansion and parsing before the transient starts, whatever the settings.
+
+Device bypass
+-------------
+
+ngspice's bypass option skips the evaluation of a device whose terminal voltages have not moved since the last iteration. On the circuit with the extracted slice, one run each at tt: access_fast gave 1.0705 ns with and without it (4,524 and 4,543 Newton iterations, 242 and 276 s), and pattern_fast gave 0 errors, 0 flag errors and 1.2682 against 1.2680 mW (15,506 and 15,540 iterations, 670 and 765 s, the matrix load time falling from 553 to 420 s). Both decks set it. access_slow and pattern_slow do not, because no run has checked it there, and the slow decks hold nodes that move slowly over long evaluate phases.
