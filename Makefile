@@ -6,6 +6,7 @@ CORNER ?= tt
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 .PHONY: all body stimulus sim test signoff clean
 

@@ -1,6 +1,6 @@
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -261,11 +261,41 @@ def write_all(folder):
     return written
 
 
+def variant(name, period_ps, new_name):
+    chosen = [bench for bench in benches() if bench.name == name]
+    if not chosen:
+        raise ValueError(f"no bench {name}")
+    if period_ps <= 2 * RAMP_PS + HOLD_PS or period_ps % 2:
+        raise ValueError(f"a period of {period_ps} ps leaves no room for the edges and the input hold")
+    return replace(chosen[0], name=new_name, period_ps=period_ps)
+
+
+def write_variant(bench, folder):
+    if folder.resolve() == STIMULUS.resolve():
+        raise ValueError(f"a variant goes beside the committed stimulus, not into {folder}")
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for suffix, text in ((".spice", spice_text(bench)), (".plan", plan_text(bench))):
+        path = folder / (bench.name + suffix)
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m barreg.pattern", description="Write the stimulus, preloads and read plans of the transistor benches.")
     parser.add_argument("--out", type=Path, default=STIMULUS, help="folder for the files (default: benches/stimulus)")
+    parser.add_argument("--variant", nargs=3, metavar=("BENCH", "PERIOD_NS", "NAME"), help="write only BENCH at another period, as NAME, into --out")
     arguments = parser.parse_args(argv)
-    for path in write_all(arguments.out):
+    if arguments.variant:
+        bench, period, name = arguments.variant
+        try:
+            written = write_variant(variant(bench, round(float(period) * 1000), name), arguments.out)
+        except ValueError as error:
+            parser.error(str(error))
+    else:
+        written = write_all(arguments.out)
+    for path in written:
         print(f"wrote {path}")
     return 0
 
