@@ -11,8 +11,9 @@ barreg slow-mode worst-case reads
 + v(rwl_a7) v(rwl_b7) v(wwl7) v(lat)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
 * trtol sets the accuracy of the read timing, and the long step only spans the idle phases
+* the first step is short, because the uic start can stall under trtol=1 at the hot crossings
 .options trtol=1
-.tran 50p {tstop} 0 50n uic
+.tran 5p {tstop} 0 50n uic
 
 * read path stages in cycle 1, the read of word 7
 .csparam half={vdd/2}

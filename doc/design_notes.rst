@@ -140,3 +140,8 @@ Device bypass
 -------------
 
 ngspice's bypass option skips the evaluation of a device whose terminal voltages have not moved since the last iteration. On the circuit with the extracted slice, one run each at tt: access_fast gave 1.0705 ns with and without it (4,524 and 4,543 Newton iterations, 242 and 276 s), and pattern_fast gave 0 errors, 0 flag errors and 1.2682 against 1.2680 mW (15,506 and 15,540 iterations, 670 and 765 s, the matrix load time falling from 553 to 420 s). Both decks set it. access_slow and pattern_slow do not, because no run has checked it there, and the slow decks hold nodes that move slowly over long evaluate phases.
+
+Stalled start of access_slow
+----------------------------
+
+access_slow stopped 0.5 ps into its transient at fs with 1.98 V and 85 C, a crossing outside the locked corners, with "Timestep too small" at the body node of a pfet_01v8 in an extracted slice. Under ``uic`` every node but the preloads starts at 0 V, and with trtol=1 the first steps from the 50 ps guess were cut below ngspice's minimum. The deck now starts from a 5 ps step (the step argument of ``.tran``), which changes nothing once the step is set by the truncation error, and the same crossing then met its rows (1.091 ns access, 0.420 ns write margin).
