@@ -1,6 +1,6 @@
 # Barreg
 
-Barreg is a 16-word by 16-bit register file macro for the integer core of a sky130 microcontroller. It has one write port and two read ports, and each word holds 15 data bits and an even parity bit. It is designed at transistor level from the PDK's nfet_01v8 and pfet_01v8, with a small block of sky130_fd_sc_hd logic. Reads use a hierarchical buffered read path: each cell has two single-ended read stacks, eight cells share a precharged local bitline, two local bitlines meet at a high-skew NAND2 that discharges a global bitline, and an inverter senses it. A mode pin selects a fast range (a replica-timed evaluate pulse, up to 100 MHz) or a slow range (evaluation for the whole high phase with a second, stronger keeper on every local bitline, 1 to 50 MHz).
+Barreg is a 16-word by 16-bit register file macro for the integer core of a sky130 microcontroller. It has one write port and two read ports, and each word holds 15 data bits and an even parity bit. It is designed at transistor level from the PDK's nfet_01v8 and pfet_01v8, with a small block of sky130_fd_sc_hd logic, and its read slice is drawn in Magic from the PDK's device generators. Reads use a hierarchical buffered read path: each cell has two single-ended read stacks, eight cells share a precharged local bitline, two local bitlines meet at a high-skew NAND2 that discharges a global bitline, and an inverter senses it. A mode pin selects a fast range (a replica-timed evaluate pulse, up to 100 MHz) or a slow range (evaluation for the whole high phase with a second, stronger keeper on every local bitline, 1 to 50 MHz).
 
 ```
  raddr_a raddr_b   waddr we wdata pinv                 mode   clk
@@ -26,30 +26,50 @@ Barreg is a 16-word by 16-bit register file macro for the integer core of a sky1
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no block is drawn yet), with the mapped logic simulated from the PDK's cell netlists, in the CI sign-off run `signoff run signoff/barreg.toml`. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples.
+Every figure below comes from the CI sign-off run of commit 5483657 (`.ci/run` in a fresh clone), on signoff/barreg.toml and signoff/barreg_slice.toml. Benches that hold the read slice simulate its extracted netlist (Magic, capacitance only) with every other block as its schematic with estimated wire loads, and the mapped logic from the PDK's cell netlists. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples. The rows marked as the project's own are in signoff/barreg.toml, not in the locked limits.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Fast pattern, bits read wrong (function_fast_tt) | 0 | 0 | tt | schematic | met |
-| Slow eight-word pattern, bits read wrong (function_slow_tt) | 0 | 0 | tt | schematic | met |
-| Fast pattern, bits read wrong (function_fast) | 0 | 0 | all five corners | schematic | met |
-| Slow pattern, bits read wrong (function_slow) | 0 | 0 | all five corners | schematic | met |
-| Fast-mode read access (access_fast) | 3.0 ns | 1.35 ns | ss | schematic, slice not drawn | met on the schematic |
-| Slow-mode read access (access_slow) | 8.0 ns | 1.38 ns | ss | schematic, slice not drawn | met on the schematic |
-| Slow-mode local bitline droop, 500 ns (droop_slow) | 150 mV | 0.58 mV | ff | schematic | met |
-| Write at 1.62 V and -40 C, fast-mode pulse (write_flip) | 50 of 50 flip | 50 of 50, slowest flip 0.20 ns in a pulse of at least 2.52 ns | ss | schematic | met |
-| Hold static noise margin, mean minus 3 sigma (hold_snm) | 250 mV | 473 mV | sf | schematic | met |
-| Power at 100 MHz, checkerboard (power) | 1.5 mW | 1.12 mW | tt | schematic | met |
-| Parity flag errors on transistors (parity_flag) | 0 | 0 | all five corners | schematic | met |
+| Fast pattern, bits read wrong (function_fast_tt) | 0 | 0 | tt | extracted slice in the schematic array | met |
+| Slow eight-word pattern, bits read wrong (function_slow_tt) | 0 | 0 | tt | extracted slice in the schematic array | met |
+| Fast pattern, bits read wrong (function_fast) | 0 | 0 | all five corners | extracted slice in the schematic array | met |
+| Slow pattern, bits read wrong (function_slow) | 0 | 0 | all five corners | extracted slice in the schematic array | met |
+| Fast-mode read access (access_fast) | 3.0 ns | 1.61 ns | ss | extracted slice in the schematic array | met |
+| Slow-mode read access (access_slow) | 8.0 ns | 1.70 ns | ss | extracted slice in the schematic array | met |
+| Slow-mode local bitline droop, 500 ns (droop_slow) | 150 mV | 22.5 mV | ff | extracted slice in a schematic column | met |
+| Slice droop, 500 ns (slice_droop) | 150 mV | 45.6 mV | ff | extracted slice alone | met |
+| Write at 1.62 V and -40 C, fast-mode pulse (write_flip) | 50 of 50 flip | 50 of 50, slowest flip 0.23 ns in a pulse of at least 1.69 ns | ss | schematic | met |
+| Hold static noise margin, mean minus 3 sigma (hold_snm) | 250 mV | 560 mV | sf | schematic | met |
+| Power at 100 MHz, checkerboard (power) | 1.5 mW | 1.27 mW | tt | extracted slice in the schematic array | met |
+| Parity flag errors on transistors (parity_flag) | 0 | 0 | all five corners | extracted slice in the schematic array | met |
+| Slow read against the keepers, 50 samples (keeper_contention, own) | 4.0 ns | 0.60 ns | fs | extracted slice | met |
+| The same at 85 C (keeper_contention_hot, own) | 4.0 ns | 0.68 ns | fs, 85 C | extracted slice | met |
+| Write wordline after the read closes, fast mode (read_before_write_fast, own) | at least 0.1 ns | 3.77 ns | ss | extracted slice in the schematic array | met |
+| Write wordline after the read closes, slow mode (read_before_write_slow, own) | at least 0.1 ns | 0.41 ns | ff | extracted slice in the schematic array | met |
 | Parity flag errors on the model (parity_flag_model) | 0 | | | | not built |
 | Model against the extracted slice (model_agreement) | 15% | | | | not built |
 | Logic bench, reset, route and slack (logic_*) | 0 | | | | not built |
-| Stretch: fast-mode access at ss, extracted (access_fast_slow_corner) | 2.0 ns | 1.35 ns | ss | schematic, slice not drawn | met on the schematic |
+| Stretch: fast-mode access at ss, extracted (access_fast_slow_corner) | 2.0 ns | 1.61 ns | ss | extracted slice in the schematic array | met |
 | Stretch: standby leakage at 85 C (standby_leakage) | 200 nA | 2404 nA | tt, 85 C | schematic | missed |
 
-Read access at tt is 0.94 ns in fast mode and 0.91 ns in slow mode (access_fast and access_slow), and the fast-mode flag time at ss is 2.12 ns (pattern_fast). The open items, with their reasons, are listed in signoff/pending.
+The drawn slice has no DRC error in either deck and matches its schematic in LVS, and each planted fault fails its row: strong_keeper_size fails keeper_contention_hot, write_complement fails write_flip, and keeper_gate_net fails lvs. Read access at tt is 1.07 ns in fast mode and 1.14 ns in slow mode. The open items, with their reasons, are listed in signoff/pending. The crossings of the corners (doc/crossings.rst) were run outside CI.
 
-The CI sign-off run took 66 minutes of wall time and 256 CPU-minutes on 8 cores, with four runs at a time because a whole-macro run needs 4.3 GB. Each pattern_fast run took 20 to 21 minutes and 21,600 to 24,100 Newton iterations, each pattern_slow run 13 to 15 minutes and 14,700 to 16,900 iterations, and each access run 4 to 6 minutes.
+CI took 48 minutes of wall time and 182.8 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. signoff ran four simulations at a time, because a whole-macro run holds 4.3 GB. The ngspice minutes of each part, as `.ci/run` prints them, against the plan's CPU targets:
+
+| Part | Runs | CPU-minutes | Target |
+|---|---|---|---|
+| pattern_fast, 5 corners | 5 | 58.2 | 65 |
+| pattern_slow, 5 corners | 5 | 41.3 | 45 |
+| access_fast and access_slow, 5 corners each | 10 | 44.9 | 45 |
+| write, 50 samples | 50 | 8.4 | 8 |
+| keeper contention, 150 samples | 150 | 6.7 | 6 |
+| droop and leakage | 2 | 1.1 | 6 with hold_snm |
+| hold_snm, 250 samples (its deck logs no time) | 250 | not logged | |
+| faults: write_complement and strong_keeper_size (keeper_gate_net is an lvs run of seconds) | 100 | 9.4 | 12 |
+| slice_droop | 1 | 0.1 | 3 with drc, lvs and pex |
+| all timed ngspice runs | 323 | 170.0 | |
+
+The remaining 12.8 CPU-minutes went to hold_snm, signoff itself, the logic and layout build and the project's tests. Each pattern_fast run took 11 to 13 minutes and 15,000 to 18,200 Newton iterations, each pattern_slow run 8 to 9 minutes and 8,400 to 10,200 iterations, and each access run 3.5 to 5.7 minutes.
 
 ## Setting up
 
