@@ -42,5 +42,6 @@ alter rforce_qb 1
 dc vforce_qb 0 $&vtop 1m
 wrdata q_of_qb.dat v(xcell.q)
 meas dc trip_q_v when v(xcell.q)=v(xcell.qb)
+rusage all
 .endc
 .end
