@@ -61,7 +61,7 @@ Timing
 
 Every input except mode must be stable before the rising edge and may change 0.5 ns after it (hold time). The benches apply every input 9.5 ns before the edge at 100 MHz, so no shorter setup time is characterized. The mode limits above are the ones the fast pattern applies. Access and flag times are measured from the 50% rise of clk at the pin to the last 50% crossing of a data pin or flag in the cycle, with each output loaded by one sky130_fd_sc_hd__inv_2 input and 10 fF.
 
-.. list-table:: Timing, extracted slice in the schematic array, from the access and pattern runs of the CI sign-off run of commit 5483657
+.. list-table:: Timing, extracted slice in the schematic array, from the access and pattern runs of the CI sign-off runs of commits 5483657 and 75dc49c, which gave the same figures
    :header-rows: 1
 
    * - Figure (ns)
@@ -124,7 +124,7 @@ The flag time comes from the fast pattern, whose time step is set for its functi
 Power and standby
 -----------------
 
-.. list-table:: Power, extracted slice in the schematic array, from pattern_fast in the CI sign-off run of commit 5483657
+.. list-table:: Power, extracted slice in the schematic array, from pattern_fast in the CI sign-off runs of commits 5483657 and 75dc49c, which gave the same figures
    :header-rows: 1
 
    * - Figure

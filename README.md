@@ -26,7 +26,7 @@ Barreg is a 16-word by 16-bit register file macro for the integer core of a sky1
 
 ## Results
 
-Every figure below comes from the CI sign-off run of commit 5483657 (`.ci/run` in a fresh clone), on signoff/barreg.toml and signoff/barreg_slice.toml. Benches that hold the read slice simulate its extracted netlist (Magic, capacitance only) with every other block as its schematic with estimated wire loads, and the mapped logic from the PDK's cell netlists. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples. The rows marked as the project's own are in signoff/barreg.toml, not in the locked limits.
+Every figure below comes from the CI sign-off run of commit 75dc49c (`.ci/run` in a fresh clone, whose figures equal those of the run of 5483657), on signoff/barreg.toml and signoff/barreg_slice.toml. Benches that hold the read slice simulate its extracted netlist (Magic, capacitance only) with every other block as its schematic with estimated wire loads, and the mapped logic from the PDK's cell netlists. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples. The rows marked as the project's own are in signoff/barreg.toml, not in the locked limits.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -54,22 +54,21 @@ Every figure below comes from the CI sign-off run of commit 5483657 (`.ci/run` i
 
 The drawn slice has no DRC error in either deck and matches its schematic in LVS, and each planted fault fails its row: strong_keeper_size fails keeper_contention_hot, write_complement fails write_flip, and keeper_gate_net fails lvs. Read access at tt is 1.07 ns in fast mode and 1.14 ns in slow mode. The open items, with their reasons, are listed in signoff/pending. The crossings of the corners (doc/crossings.rst) were run outside CI.
 
-CI took 48 minutes of wall time and 182.8 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. signoff ran four simulations at a time, because a whole-macro run holds 4.3 GB. The ngspice minutes of each part, as `.ci/run` prints them, against the plan's CPU targets:
+CI took 45 minutes of wall time and 173.4 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. signoff ran four simulations at a time, because a whole-macro run holds 4.3 GB. The ngspice minutes of each part, as `.ci/run` prints them, against the plan's CPU targets:
 
 | Part | Runs | CPU-minutes | Target |
 |---|---|---|---|
-| pattern_fast, 5 corners | 5 | 58.2 | 65 |
-| pattern_slow, 5 corners | 5 | 41.3 | 45 |
-| access_fast and access_slow, 5 corners each | 10 | 44.9 | 45 |
-| write, 50 samples | 50 | 8.4 | 8 |
-| keeper contention, 150 samples | 150 | 6.7 | 6 |
-| droop and leakage | 2 | 1.1 | 6 with hold_snm |
-| hold_snm, 250 samples (its deck logs no time) | 250 | not logged | |
-| faults: write_complement and strong_keeper_size (keeper_gate_net is an lvs run of seconds) | 100 | 9.4 | 12 |
+| pattern_fast, 5 corners | 5 | 56.3 | 65 |
+| pattern_slow, 5 corners | 5 | 40.4 | 45 |
+| access_fast and access_slow, 5 corners each | 10 | 45.5 | 45 |
+| write, 50 samples | 50 | 6.4 | 8 |
+| keeper contention, 150 samples | 150 | 5.8 | 6 |
+| hold_snm, droop and leakage | 252 | 9.2 | 6 |
+| faults: write_complement and strong_keeper_size (keeper_gate_net is an lvs run of seconds) | 100 | 7.2 | 12 |
 | slice_droop | 1 | 0.1 | 3 with drc, lvs and pex |
-| all timed ngspice runs | 323 | 170.0 | |
+| all ngspice runs | 573 | 170.9 | |
 
-The remaining 12.8 CPU-minutes went to hold_snm, signoff itself, the logic and layout build and the project's tests. Each pattern_fast run took 11 to 13 minutes and 15,000 to 18,200 Newton iterations, each pattern_slow run 8 to 9 minutes and 8,400 to 10,200 iterations, and each access run 3.5 to 5.7 minutes.
+The remaining 2.5 CPU-minutes went to signoff itself, the logic and layout build and the project's tests. Each pattern_fast run took 10.5 to 12.2 minutes and 15,000 to 18,200 Newton iterations, each pattern_slow run 7 to 9 minutes and 8,400 to 10,200 iterations, and each access run 3.8 to 5.6 minutes.
 
 ## Setting up
 
