@@ -3,12 +3,8 @@
 import sys
 from pathlib import Path
 
-WORDS, BITS = 16, 16
-FF_PER_UM = 0.2
-
-# drawn read slice (make slice prints its size); the schematic half-column is taken to match it
-COLUMN_UM = 10.6
-SLICE_UM = 27.255
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from barreg.floorplan import BITS, COLUMN_UM, FF_PER_UM, SLICE_UM, WORDS, column_lines  # noqa: E402
 
 
 def bus(name, width):
@@ -40,18 +36,7 @@ def body():
     lines.append("")
 
     for column in range(BITS):
-        near = [f"rwl_a{w}" for w in range(8)] + [f"rwl_b{w}" for w in range(8)] + [f"wwl{w}" for w in range(8)]
-        far = [f"rwl_a{w}" for w in range(8, 16)] + [f"rwl_b{w}" for w in range(8, 16)] + [f"wwl{w}" for w in range(8, 16)]
-        c = column
-        lines += [f"* column {c}" + (", parity" if c == BITS - 1 else "")]
-        lines.append(" ".join([f"xslice{c}", *near, f"wbl{c} wblb{c} lbla_far{c} lblb_far{c} pre slow_n nand_a{c} nand_b{c} vdd vss barreg_slice"]))
-        lines.append(" ".join([f"xhalf{c}", *far, f"wbl{c} wblb{c} lbla_far{c} lblb_far{c} pre slow_n vdd vss barreg_halfcol"]))
-        for port in "ab":
-            lines.append(f"xgbl{port}{c} nand_{port}{c} gpre gbl{port}{c} sense_{port}{c} vdd vss barreg_globalbl")
-        for port in "ab":
-            lines.append(f"xlat{port}{c} sense_{port}{c} lat lat_n {rdata[port][c]} vdd vss barreg_outlatch")
-        lines.append(f"xwdrv{c} wbit_q{c} wbl{c} wblb{c} vdd vss barreg_wdriver")
-        lines.append("")
+        lines += column_lines(column, {port: rdata[port][column] for port in "ab"})
 
     # the slices' own wiring comes from their extraction, so only the half-columns and the periphery are here
     lines += [f"* wire loads at 0.2 fF/um, {COLUMN_UM} um columns and {SLICE_UM} um half-columns"]

@@ -1,0 +1,703 @@
+"""Block simulations for the read model, its one-column transistor reference, and the model's figures."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from barreg import floorplan as BODY
+from barreg.measure import InputError, crossings, read_wrdata, value_at
+from barreg.model import Curve, ModelError, ReadPath, Surface, Waveform, crossing, error_pct
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_USED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2")
+WORD = 7
+OTHER_COLUMNS = 15
+RAMP = 100e-12
+DROOP_EVALUATE = 500e-9
+DROOP_TABLE_END = 10e-6
+NGSPICE_SECONDS = 600
+
+
+def wire_ff(length_um):
+    return BODY.FF_PER_UM * length_um
+
+
+# per-column gate loads on the nets that run across the array: (nfet um, pfet um) of gate width
+COLUMN_GATES = {
+    "pre": (0.0, 4 * 0.84),
+    "slow_n": (0.0, 4 * 0.64),
+    "gpre": (0.0, 2 * 0.84),
+    "lat": (2 * 0.84, 2 * 0.42),
+    "lat_n": (2 * 0.42, 2 * 0.84),
+}
+ACCESS_GATE_UM = 0.52
+
+# wire along the array, as scripts/body.py lays it out
+ARRAY_WIRES_UM = {
+    "pre": BODY.BITS * BODY.COLUMN_UM + 50,
+    "slow_n": BODY.BITS * BODY.COLUMN_UM + 50,
+    "gpre": 2 * BODY.BITS * BODY.COLUMN_UM + 50,
+    "lat": 2 * BODY.BITS * BODY.COLUMN_UM + 50,
+    "lat_n": 2 * BODY.BITS * BODY.COLUMN_UM + 50,
+    "ren_a": 2 * BODY.SLICE_UM + 30,
+    "ren_b": 2 * BODY.SLICE_UM + 30,
+    "wen": 2 * BODY.SLICE_UM + 30,
+    "clk_l": 60,
+}
+
+# 29 register and latch clock pins of the logic, taken as one small inverter input each
+LOGIC_CLOCK_PINS = 29
+
+
+class BenchError(Exception):
+    pass
+
+
+# netlists
+
+@dataclass
+class Netlists:
+    header: Path
+    cells: Path
+    kit: Path
+    extracted: bool
+    slice_caps: dict
+
+    def node(self, instance, word, name):
+        if self.extracted:
+            return f"{instance}.xcell{word}_{name}"
+        return f"{instance}.xcell{word}.{name}"
+
+
+def subckt_text(netlist, name):
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"the netlist defines no subcircuit {name}")
+    return match.group(0)
+
+
+def capacitors(subckt):
+    """Every capacitor of a subcircuit as (node, node, farads)."""
+    found = []
+    for line in subckt.splitlines():
+        parts = line.split()
+        if parts and parts[0][0] in "cC" and len(parts) >= 4:
+            try:
+                found.append((parts[1], parts[2], float(parts[3])))
+            except ValueError:
+                raise BenchError(f"unreadable capacitor line: {line}") from None
+    return found
+
+
+def net_capacitance(caps, net):
+    return sum(value for first, second, value in caps if net in (first, second) and first != second)
+
+
+def coupling(caps, net, other):
+    return sum(value for first, second, value in caps if {first, second} == {net, other})
+
+
+def netlists(folder, header, cells):
+    text = Path(cells).read_text()
+    # ngspice keeps the first of two definitions, so a second slice would silently stand in
+    if len(re.findall(r"^\.subckt barreg_slice ", text, re.M | re.I)) != 1:
+        raise BenchError("the netlist must define barreg_slice exactly once")
+    extracted = bool(re.search(r"^\* barreg_slice, extracted", text, re.M))
+    slice_caps = capacitors(subckt_text(text, "barreg_slice"))
+    for block in ("barreg_slice", "barreg_halfcol", "barreg_globalbl", "barreg_outlatch", "barreg_decoder",
+                  "barreg_timing"):
+        subckt_text(text, block)
+    kit_root = os.environ.get("PDK_ROOT")
+    if not kit_root or not (Path(kit_root) / KIT_CELLS).is_file():
+        raise BenchError("the sky130A cell netlists are not under PDK_ROOT")
+    # the benches use three of the library's cells, and parsing all of them costs seconds a deck
+    library = (Path(kit_root) / KIT_CELLS).read_text()
+    kit = Path(folder) / "kit_cells.spice"
+    kit.write_text("\n".join(subckt_text(library, cell) for cell in KIT_USED) + "\n")
+    return Netlists(Path(header), Path(cells), kit, extracted, slice_caps)
+
+
+# deck pieces
+
+def preamble(title, nets, vdd):
+    # sparse rather than klu: the same figures, and faster on these small nested sweeps
+    return [title, f".include {nets.header}", ".options sparse", f".include {nets.cells}", f".include {nets.kit}", "",
+            f"vmacro vdd 0 {vdd}", "vgnd vss 0 0", f"vbench vddb 0 {vdd}", f"von on 0 {vdd}", "voff off 0 0", ""]
+
+
+def buffer(name, source, node, cell="sky130_fd_sc_hd__buf_2"):
+    return f"xdrv_{name} {source} 0 0 vddb vddb {node} {cell}"
+
+
+def dummy_gates(net, nfet_um, pfet_um):
+    lines = []
+    if nfet_um > 0:
+        lines.append(f"xdn_{net} vss {net} vss vss sky130_fd_pr__nfet_01v8 w={nfet_um:.3f} l=0.15 "
+                     f"ad={0.29 * nfet_um:.3f} as={0.29 * nfet_um:.3f} pd={2 * nfet_um + 0.58:.3f} ps={2 * nfet_um + 0.58:.3f}")
+    if pfet_um > 0:
+        lines.append(f"xdp_{net} vdd {net} vdd vdd sky130_fd_pr__pfet_01v8 w={pfet_um:.3f} l=0.15 "
+                     f"ad={0.29 * pfet_um:.3f} as={0.29 * pfet_um:.3f} pd={2 * pfet_um + 0.58:.3f} ps={2 * pfet_um + 0.58:.3f}")
+    return lines
+
+
+def wordline_name(port, word):
+    return f"rwl_{port}{word}"
+
+
+def periphery(nets, columns_as_dummies, write_enable):
+    """barreg_timing and both read decoders, with every column of the array as load.
+
+    columns_as_dummies columns are gate and wire loads only; the rest are drawn in by the caller.
+    """
+    lines = ["* timing and read decoders",
+             "xtiming clk mode we_q clk_l ren_a ren_b pre lat lat_n gpre wen slow_n vdd vss barreg_timing"]
+    for port in "ab":
+        wordlines = " ".join(wordline_name(port, word) for word in range(BODY.WORDS))
+        lines.append(f"xdec_{port} raddr_{port}_q0 raddr_{port}_q1 raddr_{port}_q2 raddr_{port}_q3 ren_{port} "
+                     f"{wordlines} vdd vss barreg_decoder")
+    lines += ["", "* registered write enable", buffer("we_q", "on" if write_enable else "off", "we_q"), ""]
+
+    lines.append(f"* loads of {columns_as_dummies} columns of the array on the shared nets")
+    slice_wordline = {port: net_capacitance(nets.slice_caps, f"rwl_{port}0") for port in "ab"}
+    for port in "ab":
+        for word in range(BODY.WORDS):
+            net = wordline_name(port, word)
+            lines += dummy_gates(net, columns_as_dummies * ACCESS_GATE_UM, 0)
+            if word < 8:
+                # drawn slices: their own extracted wordline wire
+                wire = columns_as_dummies * slice_wordline[port]
+            else:
+                wire = wire_ff(BODY.BITS * BODY.COLUMN_UM) * 1e-15
+            lines.append(f"cw_{net} {net} vss {wire:.4g}")
+    for net, (nfet_um, pfet_um) in COLUMN_GATES.items():
+        lines += dummy_gates(net, columns_as_dummies * nfet_um, columns_as_dummies * pfet_um)
+    lines += dummy_gates("clk_l", LOGIC_CLOCK_PINS * 0.42, LOGIC_CLOCK_PINS * 0.64)
+    for net, length in ARRAY_WIRES_UM.items():
+        lines.append(f"cw_{net} {net} vss {wire_ff(length):.4g}f")
+    lines.append("")
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4g} {value:.4g}" for time, value in points) + ")"
+
+
+def edges(vdd, rises, falls, start_high=False):
+    """PWL points of a signal with 100 ps edges, rising at rises and falling at falls."""
+    points = [(0.0, vdd if start_high else 0.0)]
+    for time, rising in sorted([(t, True) for t in rises] + [(t, False) for t in falls]):
+        before, after = (0.0, vdd) if rising else (vdd, 0.0)
+        points += [(time - RAMP / 2, before), (time + RAMP / 2, after)]
+    return points
+
+
+def address_sources(port, words, changes, vdd):
+    """Latched read address bits driven through buffers; words[i] holds from changes[i]."""
+    lines = []
+    for bit in range(4):
+        points = [(0.0, vdd * ((words[0] >> bit) & 1))]
+        for word, previous, time in zip(words[1:], words, changes[1:]):
+            old, new = vdd * ((previous >> bit) & 1), vdd * ((word >> bit) & 1)
+            points += [(time - RAMP / 2, old), (time + RAMP / 2, new)]
+        lines.append(f"vaddr_{port}{bit} raddr_{port}{bit}_src 0 {pwl(points)}")
+        lines.append(buffer(f"raddr_{port}{bit}", f"raddr_{port}{bit}_src", f"raddr_{port}_q{bit}"))
+        lines.append(f"cw_raddr_{port}_q{bit} raddr_{port}_q{bit} vss {wire_ff(20):.4g}f")
+    return lines
+
+
+def cell_preload(nets, instance, ones, words=8):
+    lines = []
+    for word in range(words):
+        q, qb = ("{vdd}", "0") if word in ones else ("0", "{vdd}")
+        lines.append(f".ic v({nets.node(instance, word, 'q')})={q} v({nets.node(instance, word, 'qb')})={qb}")
+    return lines
+
+
+def schematic_preload(instance, ones, words=8):
+    lines = []
+    for word in range(words):
+        q, qb = ("{vdd}", "0") if word in ones else ("0", "{vdd}")
+        lines.append(f".ic v({instance}.xcell{word}.q)={q} v({instance}.xcell{word}.qb)={qb}")
+    return lines
+
+
+def timing_preset():
+    levels = " ".join(f"v(xtiming.w{stage})={'{vdd}' if stage % 2 == 0 else '0'}" for stage in range(10))
+    return ["* timing chains at rest with clk low", f".ic {levels}"]
+
+
+def control(analyses):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *analyses,
+            "rusage all", ".endc", ".end"]
+
+
+# block simulations
+
+def slice_line(name, wordline_a, slow_n, lbl_node="off"):
+    """An extracted slice with one port a wordline driven and everything else idle."""
+    rwl_a = ["off"] * 8
+    rwl_a[WORD] = wordline_a
+    return (f"{name} {' '.join(rwl_a)} {' '.join(['off'] * 8)} {' '.join(['off'] * 8)} off on on on on {slow_n} "
+            f"{name}_nand_a {name}_nand_b vdd vss barreg_slice")
+
+
+def bias_points(vdd, count=13):
+    return [vdd * (1 - index / (count - 1)) for index in range(count)]
+
+
+GATE_STEPS = 9
+
+
+EDGE_START = 1e-9
+
+
+def edge_slice_line():
+    """Port a's word 7 holds 0 and port b's word 6 holds 1, both wordlines driven together."""
+    rwl_a = ["off"] * 8
+    rwl_a[WORD] = "e_rwl_a"
+    rwl_b = ["off"] * 8
+    rwl_b[WORD - 1] = "e_rwl_b"
+    return (f"xe {' '.join(rwl_a)} {' '.join(rwl_b)} {' '.join(['off'] * 8)} e_wbl e_wblb on on on off "
+            "xe_nand_a xe_nand_b vdd vss barreg_slice")
+
+
+def storage_sources(nets, instance, ones, vdd, words=range(8)):
+    lines = []
+    for word in words:
+        q, qb = (vdd, 0) if word in ones else (0, vdd)
+        lines += [f"vq_{instance}{word} {nets.node(instance, word, 'q')} 0 {q}",
+                  f"vqb_{instance}{word} {nets.node(instance, word, 'qb')} 0 {qb}"]
+    return lines
+
+
+def dc_deck(nets, vdd):
+    """Static currents of a local and a global bitline against their own and their gate's voltage,
+    and their capacitance."""
+    step = vdd / 120
+    gate_step = vdd / GATE_STEPS
+    lines = preamble("barreg read model, block currents and capacitances", nets, vdd)
+    lines += ["* port a word 7 reads a stored 1, the other cells hold 0",
+              f"vrwl rwl 0 {vdd}", f"vslow slow_n 0 {vdd}",
+              slice_line("xr", "rwl", "slow_n"), f"vfr xr.lbl_a 0 dc {vdd}", ""]
+    lines += ["* port a word 7 selected on a stored 0, the other seven cells hold 1 (a held line)",
+              slice_line("xh", "rwl", "slow_n"), f"vfh xh.lbl_a 0 dc {vdd}", ""]
+    lines += ["* local bitline capacitance, wordlines off, through a bias tee",
+              slice_line("xc", "off", "on"), f"vbc bias_c 0 dc {vdd}", "lbc bias_c xc.lbl_a 1",
+              "ic_probe 0 xc.lbl_a dc 0 ac 1", ""]
+    lines += ["* edge charge onto a held line forced at vdd: its own wordline rises on a stored 0 while port b",
+              "* reads a 1 beside it and the write bitlines swap",
+              f"ve_wl wl_src 0 {pwl(edges(vdd, [EDGE_START], []))}",
+              buffer("e_rwl_a", "wl_src", "e_rwl_a", "sky130_fd_sc_hd__buf_4"),
+              buffer("e_rwl_b", "wl_src", "e_rwl_b", "sky130_fd_sc_hd__buf_4"),
+              f"cw_e_rwl_a e_rwl_a vss {wire_ff(BODY.BITS * BODY.COLUMN_UM):.4g}f",
+              f"cw_e_rwl_b e_rwl_b vss {wire_ff(BODY.BITS * BODY.COLUMN_UM):.4g}f",
+              f"ve_wb wb_src 0 {pwl(edges(vdd, [], [EDGE_START], start_high=True))}",
+              buffer("e_wbl", "wb_src", "e_wbl"), buffer("e_wblb", "wl_src", "e_wblb"),
+              edge_slice_line(), f"vfe xe.lbl_a 0 dc {vdd}", ""]
+    gbl_wire = wire_ff(BODY.SLICE_UM)
+    lines += ["* global bitline against its pull-down's gate, and with it off for the capacitance",
+              f"vnand nand_g 0 dc {vdd}",
+              "xg nand_g on gbl_g sense_g vdd vss barreg_globalbl", f"vfg gbl_g 0 dc {vdd}",
+              "xgc off on gbl_c sense_c vdd vss barreg_globalbl", f"cw_gbl_c gbl_c vss {gbl_wire:.4g}f",
+              f"vbg bias_g 0 dc {vdd}", "lbg bias_g gbl_c 1", "ig_probe 0 gbl_c dc 0 ac 1", ""]
+    # stored values held by sources on the storage nodes, so that no sweep can flip a cell
+    lines += storage_sources(nets, "xr", {WORD}, vdd)
+    lines += storage_sources(nets, "xh", set(range(8)) - {WORD}, vdd)
+    lines += storage_sources(nets, "xe", set(range(8)) - {WORD}, vdd)
+    lines.append("")
+
+    read = f"dc vfr {vdd} 0 -{step:.6g} vrwl 0 {vdd * 1.0001:.6g} {gate_step:.6g}"
+    analyses = [
+        read, "wrdata read_fast.dat v(xr.lbl_a) i(vfr) v(rwl) v(xr_nand_a)",
+        "alter vslow dc = 0", read, "wrdata read_slow.dat v(xr.lbl_a) i(vfr) v(rwl)",
+        f"alter vrwl dc = {vdd}", f"dc vfh {vdd} 0 -{step:.6g}", "wrdata hold_slow.dat v(xh.lbl_a) i(vfh)",
+        f"dc vfg {vdd} 0 -{step:.6g} vnand 0 {vdd * 1.0001:.6g} {gate_step:.6g}",
+        "wrdata global.dat v(gbl_g) i(vfg) v(nand_g) v(sense_g)",
+        f"tran 2p {EDGE_START + 2e-9:.4g} 0 10p", "wrdata edge.dat i(vfe) v(e_rwl_a)",
+    ]
+    # capacitance from the admittance of each probed node at 1 GHz, where the bias tee is open
+    for bias in bias_points(vdd):
+        analyses += [f"alter vbc dc = {bias:.6g}", f"alter vbg dc = {bias:.6g}", "ac lin 1 1e9 1e9",
+                     "let c_lbl = imag(1/v(xc.lbl_a))/(2*pi*1e9)", "let c_gbl = imag(1/v(gbl_c))/(2*pi*1e9)",
+                     f"echo capacitance {bias:.6g} $&c_lbl $&c_gbl"]
+    return "\n".join(lines + control(analyses)) + "\n"
+
+
+PERIOD = 10e-9
+STAGE_EDGES = {"fast": 2e-9, "slow": 12e-9}
+
+
+def periphery_deck(nets, vdd):
+    """Clock to row-gate enable and wordline at their loads, a fast cycle then a slow one."""
+    t1, t2 = STAGE_EDGES["fast"], STAGE_EDGES["slow"]
+    lines = preamble("barreg read model, clock to wordline", nets, vdd)
+    lines += ["* clock and mode through the bench buffers",
+              f"vclk clk_src 0 {pwl(edges(vdd, [t1, t2], [t1 + PERIOD / 2, t2 + PERIOD / 2]))}",
+              buffer("clk", "clk_src", "clk", "sky130_fd_sc_hd__clkbuf_4"),
+              f"vmode mode_src 0 {pwl(edges(vdd, [t1 + PERIOD / 2 + 1e-9], []))}",
+              buffer("mode", "mode_src", "mode"), ""]
+    lines += address_sources("a", [WORD], [0.0], vdd) + address_sources("b", [WORD], [0.0], vdd) + [""]
+    lines += periphery(nets, BODY.BITS, write_enable=True)
+    lines += timing_preset() + [""]
+    lines += [".options trtol=1", f".tran 5p {t2 + PERIOD:.4g} 0 20p uic", ""]
+    analyses = ["run", "wrdata periphery.dat v(clk) v(ren_a) v(rwl_a7) v(wen)"]
+    return "\n".join(lines + control(analyses)) + "\n"
+
+
+NAND_START = 2e-9
+
+
+def output_deck(nets, vdd, lbl_waves):
+    """nand2, global bitline, sense, latch and pin, driven by the model's local bitline waveforms."""
+    lines = preamble("barreg read model, nand2 to pin", nets, vdd)
+    lines += ["* the global bitlines precharge until 0.5 ns before the local bitlines reach the nand2 threshold",
+              f"vgpre gpre_src 0 {pwl(edges(vdd, [NAND_START - 0.5e-9], []))}",
+              buffer("gpre", "gpre_src", "gpre"), ""]
+    for mode, wave in lbl_waves.items():
+        name = f"x{mode}"
+        shifted = [(NAND_START + t, v) for t, v in zip(wave.times, wave.volts) if NAND_START + t > 0]
+        points = [(0.0, vdd)] + shifted[::8] + [shifted[-1]]
+        lines += [f"* {mode} mode: local bitline as the model gives it",
+                  slice_line(name, "off", "on"), f"vf_{mode} {name}.lbl_a 0 {pwl(points)}",
+                  f"xg_{mode} {name}_nand_a gpre gbl_{mode} sense_{mode} vdd vss barreg_globalbl",
+                  f"cw_gbl_{mode} gbl_{mode} vss {wire_ff(BODY.SLICE_UM):.4g}f",
+                  f"xl_{mode} sense_{mode} on off pin_{mode} vdd vss barreg_outlatch",
+                  f"cw_pin_{mode} pin_{mode} vss {wire_ff(20):.4g}f",
+                  f"xload_{mode} pin_{mode} 0 0 vddb vddb pin_{mode}_load sky130_fd_sc_hd__inv_2",
+                  f"cload_{mode} pin_{mode} 0 10f", ""]
+    lines += [".options trtol=1", f".tran 2p {NAND_START + 4e-9:.4g} 0 10p uic", ""]
+    vectors = " ".join(f"v(x{mode}.lbl_a) v(x{mode}_nand_a) v(gbl_{mode}) v(pin_{mode})" for mode in lbl_waves)
+    analyses = ["run", f"wrdata output.dat {vectors}"]
+    return "\n".join(lines + control(analyses)) + "\n"
+
+
+# the transistor reference: one column of the read path
+
+REFERENCE_PERIOD = 10e-9
+REFERENCE_EDGES = [2e-9, 12e-9, 22e-9]     # cycles 1 and 2 fast, cycle 3 slow
+REFERENCE_HIGH = [5e-9, 5e-9, 10e-9]
+
+
+def reference_deck(nets, vdd):
+    rises = REFERENCE_EDGES
+    falls = [rise + high for rise, high in zip(rises, REFERENCE_HIGH)]
+    mode_rise = falls[1] + 1e-9
+    stop = falls[2] + 1e-9
+    lines = preamble("barreg read model, one-column transistor reference", nets, vdd)
+    lines += ["* clock and mode through the bench buffers",
+              f"vclk clk_src 0 {pwl(edges(vdd, rises, falls))}",
+              buffer("clk", "clk_src", "clk", "sky130_fd_sc_hd__clkbuf_4"),
+              f"vmode mode_src 0 {pwl(edges(vdd, [mode_rise], []))}", buffer("mode", "mode_src", "mode"), ""]
+    lines += ["* port a reads word 7 in every cycle, port b words 7, 6 and 7, so its pin falls in cycle 2"]
+    lines += address_sources("a", [WORD], [0.0], vdd)
+    lines += address_sources("b", [WORD, WORD - 1, WORD], [0.0, falls[0] + 1e-9, falls[1] + 1e-9], vdd)
+    lines.append("")
+    lines += periphery(nets, OTHER_COLUMNS, write_enable=False)
+
+    near = " ".join([wordline_name("a", w) for w in range(8)] + [wordline_name("b", w) for w in range(8)])
+    far = " ".join([wordline_name("a", w) for w in range(8, 16)] + [wordline_name("b", w) for w in range(8, 16)])
+    lines += ["* column 0: the drawn slice, the schematic half-column, global bitlines, latches",
+              buffer("wwl", "off", "wwl_off"), buffer("wbl", "off", "wbl"), buffer("wblb", "on", "wblb"),
+              f"xslice {near} {' '.join(['wwl_off'] * 8)} wbl wblb lbla_far lblb_far pre slow_n nand_a nand_b "
+              "vdd vss barreg_slice",
+              f"xhalf {far} {' '.join(['wwl_off'] * 8)} wbl wblb lbla_far lblb_far pre slow_n vdd vss barreg_halfcol"]
+    for port in "ab":
+        lines += [f"xgbl{port} nand_{port} gpre gbl{port} sense_{port} vdd vss barreg_globalbl",
+                  f"xlat{port} sense_{port} lat lat_n rdata_{port} vdd vss barreg_outlatch",
+                  f"cw_gbl{port} gbl{port} vss {wire_ff(BODY.SLICE_UM):.4g}f",
+                  f"cw_lbl{port}_far lbl{port}_far vss {wire_ff(BODY.SLICE_UM):.4g}f",
+                  f"cw_rdata_{port} rdata_{port} vss {wire_ff(20):.4g}f",
+                  f"xload_{port} rdata_{port} 0 0 vddb vddb rdata_{port}_load sky130_fd_sc_hd__inv_2",
+                  f"cload_{port} rdata_{port} 0 10f"]
+    lines += [f"cw_wbl wbl vss {wire_ff(BODY.SLICE_UM):.4g}f", f"cw_wblb wblb vss {wire_ff(BODY.SLICE_UM):.4g}f", ""]
+    lines += ["* word 7 holds 1 in every bit, every other word 0"]
+    lines += cell_preload(nets, "xslice", {WORD}) + schematic_preload("xhalf", set())
+    lines += timing_preset() + [""]
+    lines += ["* the read timing is converged in the time step", ".options trtol=1", f".tran 5p {stop:.4g} 0 20p uic", ""]
+    analyses = ["run", "wrdata reference.dat v(clk) v(rdata_a) v(rdata_b) v(ren_a) v(rwl_a7) v(xslice.lbl_a) "
+                "v(nand_a) v(gbla) v(lat)"]
+    return "\n".join(lines + control(analyses)) + "\n"
+
+
+# running
+
+def run_ngspice(folder, name, text):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    # an init file of the bench's own: the hspice compatibility that signoff's sets makes the nested
+    # dc sweeps about ten times slower, and the kit's combined models need none of it
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(folder).resolve()))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=NGSPICE_SECONDS, env=environment)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice took longer than {NGSPICE_SECONDS} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*error", line, re.I) and "simulation(s) aborted" not in line]
+    if errors:
+        raise BenchError(f"{name}: {errors[0].strip()}")
+    return result.stdout
+
+
+def echoed(log, label, width):
+    """Rows of numbers that a deck echoed after label."""
+    rows = []
+    for line in log.splitlines():
+        parts = line.split()
+        if parts and parts[0] == label:
+            try:
+                row = [float(part) for part in parts[1:]]
+            except ValueError:
+                raise InputError(f"unreadable {label} line: {line.strip()}") from None
+            if len(row) != width or not all(np.isfinite(row)):
+                raise InputError(f"{label} line without {width} numbers: {line.strip()}")
+            rows.append(row)
+    if not rows:
+        raise InputError(f"the log holds no {label} line")
+    return np.array(rows)
+
+
+def swept(folder, name, node, source):
+    data = read_wrdata(Path(folder) / name)
+    volts = np.array(data[node])
+    # the circuit's pull on the line: current out of the forcing source's positive node
+    return volts, -np.array(data[f"i({source})"]), data
+
+
+def surface(volts, gates, values):
+    """A nested sweep's rows as a Surface: node voltage inner, gate voltage outer."""
+    levels = np.unique(np.round(gates, 6))
+    rows = []
+    for level in levels:
+        chosen = np.isclose(gates, level, atol=1e-5)
+        order = np.argsort(volts[chosen])
+        rows.append((volts[chosen][order], values[chosen][order]))
+    grid = rows[0][0]
+    if any(len(row[0]) != len(grid) or not np.allclose(row[0], grid, atol=1e-6) for row in rows):
+        raise InputError("a nested sweep whose inner points differ between its outer steps")
+    return Surface(grid, levels, np.array([row[1] for row in rows]))
+
+
+def first_crossing(times, values, level, rising, after):
+    for time, up in crossings(times, values, level):
+        if time > after and up == rising:
+            return time
+    raise InputError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after * 1e9:.3f} ns")
+
+
+def last_crossing(times, values, level, after, before):
+    found = [time for time, _ in crossings(times, values, level) if after < time < before]
+    if not found:
+        raise InputError(f"no crossing of {level:.3g} between {after * 1e9:.3f} and {before * 1e9:.3f} ns")
+    return found[-1]
+
+
+def block_parameters(folder, nets, vdd, log):
+    """The model's currents, capacitances and thresholds from the static block simulation."""
+    volts, pull_fast, read = swept(folder, "read_fast.dat", "xr.lbl_a", "vfr")
+    gates = np.array(read["rwl"])
+    slow_volts, pull_slow, slow = swept(folder, "read_slow.dat", "xr.lbl_a", "vfr")
+    hold_volts, pull_hold, _ = swept(folder, "hold_slow.dat", "xh.lbl_a", "vfh")
+    gbl_volts, pull_gbl, glob = swept(folder, "global.dat", "gbl_g", "vfg")
+
+    fast_surface = surface(volts, gates, pull_fast)
+    slow_surface = surface(slow_volts, np.array(slow["rwl"]), pull_slow)
+    grid = fast_surface.volts
+    # with the wordline off, the line's pull is its keepers' (and the off cells' leakage)
+    off_fast, off_slow = fast_surface.values[0], slow_surface.values[0]
+    weak = Curve(grid, -off_fast)
+    strong = Curve(grid, off_fast - off_slow)
+    stack = Surface(grid, fast_surface.gates, fast_surface.values - off_fast)
+
+    on = np.isclose(gates, gates.max(), atol=1e-5)
+    nand = Curve(volts[on], np.array(read["xr_nand_a"])[on])
+    gbl_gates = np.array(glob["nand_g"])
+    on_gbl = np.isclose(gbl_gates, gbl_gates.max(), atol=1e-5)
+    sense = Curve(gbl_volts[on_gbl], np.array(glob["sense_g"])[on_gbl])
+
+    caps = echoed(log, "capacitance", 3)
+    lbl_cap = Curve(caps[:, 0], caps[:, 1])
+    edge_charge, edge_time = edge_parameters(folder)
+
+    return dict(
+        lbl_capacitance=lbl_cap, stack_current=stack, weak_keeper_current=weak, strong_keeper_current=strong,
+        nand_threshold=crossing(nand, vdd / 2), gbl_capacitance=Curve(caps[:, 0], caps[:, 2]),
+        pulldown_current=surface(gbl_volts, gbl_gates, pull_gbl), sense_threshold=crossing(sense, vdd / 2),
+        hold_current=Curve(hold_volts, pull_hold), edge_charge=edge_charge, edge_time=edge_time)
+
+
+def edge_parameters(folder):
+    """Charge drawn from a held line at the start of eval, and the time over which 80% of it arrives."""
+    wave = read_wrdata(Path(folder) / "edge.dat")
+    times = np.array(wave["time"])
+    # the source's current out of its positive node is the charge the line gives up
+    drawn = -np.array(wave["i(vfe)"])
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(times))])
+    total = charge[-1]
+    if not total > 0:
+        raise InputError(f"the held line gave up no charge at the edge ({total:.3g} C)")
+    early = times[np.searchsorted(charge, 0.1 * total)]
+    late = times[np.searchsorted(charge, 0.9 * total)]
+    return total, max(late - early, 1e-12) / 0.8
+
+
+def periphery_parameters(folder, vdd):
+    wave = read_wrdata(Path(folder) / "periphery.dat")
+    times, half = np.array(wave["time"]), vdd / 2
+    clock, wordline = {}, {}
+    for mode, edge in STAGE_EDGES.items():
+        clk = first_crossing(times, wave["clk"], half, True, edge - 1e-9)
+        ren = first_crossing(times, wave["ren_a"], half, True, clk)
+        clock[mode] = ren - clk
+        window = (times >= clk) & (times <= clk + 4e-9)
+        wordline[mode] = Waveform(times[window], np.array(wave["rwl_a7"])[window])
+    clk = first_crossing(times, wave["clk"], half, True, STAGE_EDGES["fast"] - 1e-9)
+    ren = first_crossing(times, wave["ren_a"], half, True, clk)
+    fall = first_crossing(times, wave["clk"], half, False, clk)
+    write_start = first_crossing(times, wave["wen"], half, True, fall)
+    return dict(clock_to_enable=clock, wordline=wordline,
+                enable_to_wordline=first_crossing(times, wave["rwl_a7"], half, True, ren) - ren,
+                eval_end=first_crossing(times, wave["ren_a"], half, False, ren) - clk,
+                write_end=first_crossing(times, wave["wen"], half, False, write_start) - fall)
+
+
+def output_parameters(folder, vdd, nand_threshold, sense_threshold, modes):
+    wave = read_wrdata(Path(folder) / "output.dat")
+    times, half = np.array(wave["time"]), vdd / 2
+    found = {}
+    for mode in modes:
+        lbl = first_crossing(times, wave[f"x{mode}.lbl_a"], nand_threshold, False, 0)
+        nand = first_crossing(times, wave[f"x{mode}_nand_a"], half, True, lbl - 0.5e-9)
+        gbl = first_crossing(times, wave[f"gbl_{mode}"], sense_threshold, False, NAND_START - 0.4e-9)
+        pin = first_crossing(times, wave[f"pin_{mode}"], half, True, gbl)
+        found[mode] = dict(nand_delay=nand - lbl, output_delay=pin - gbl, simulated_gbl=gbl - nand,
+                           nand_output=Waveform(times, np.array(wave[f"x{mode}_nand_a"])))
+    return found
+
+
+def reference_figures(folder, vdd):
+    wave = read_wrdata(Path(folder) / "reference.dat")
+    times, half = wave["time"], vdd / 2
+    rises = [first_crossing(times, wave["clk"], half, True, edge - 1e-9) for edge in REFERENCE_EDGES]
+    ends = rises[1:] + [times[-1]]
+    access = []
+    for rise, end in zip(rises, ends):
+        settled = last_crossing(times, wave["rdata_a"], half, rise, end)
+        if value_at(times, wave["rdata_a"], end - 50e-12) < half:
+            raise InputError(f"the reference read a 0 in the cycle from {rise * 1e9:.3f} ns")
+        access.append(settled - rise)
+    # port b reads a 0 in cycle 2 after a 1 in cycle 1: its first crossing is the earliest output change
+    change = first_crossing(times, wave["rdata_b"], half, False, rises[1]) - rises[1]
+    return dict(fast=access[1], fast_first=access[0], slow=access[2], change=change)
+
+
+def write_droop_table(path, times, droops):
+    rows = ["time_s,droop_v"] + [f"{time:.6g},{value:.6g}" for time, value in zip(times, droops)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--no-reference", action="store_true", help="model figures only (sweeps outside CI)")
+    args = parser.parse_args(argv)
+    for name in ("out", "header", "netlist"):
+        if not getattr(args, name):
+            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
+    if not np.isfinite(args.vdd):
+        parser.error("--vdd or SIGNOFF_VDD is needed")
+    return args
+
+
+def model(folder, nets, vdd, log):
+    blocks = block_parameters(folder, nets, vdd, log)
+    run_ngspice(folder, "model_periphery", periphery_deck(nets, vdd))
+    front = periphery_parameters(folder, vdd)
+    path = ReadPath(vdd=vdd, clock_to_enable=front["clock_to_enable"],
+                    enable_to_wordline=front["enable_to_wordline"], wordline=front["wordline"],
+                    lbl_capacitance=blocks["lbl_capacitance"], stack_current=blocks["stack_current"],
+                    weak_keeper_current=blocks["weak_keeper_current"],
+                    strong_keeper_current=blocks["strong_keeper_current"], nand_threshold=blocks["nand_threshold"],
+                    gbl_capacitance=blocks["gbl_capacitance"], pulldown_current=blocks["pulldown_current"],
+                    sense_threshold=blocks["sense_threshold"], hold_current=blocks["hold_current"],
+                    edge_charge=blocks["edge_charge"], edge_time=blocks["edge_time"])
+    # the nand2 and what follows it see the local bitline that the model gives
+    waves = {mode: path.local_bitline(mode)[1] for mode in ("fast", "slow")}
+    run_ngspice(folder, "model_output", output_deck(nets, vdd, waves))
+    back = output_parameters(folder, vdd, blocks["nand_threshold"], blocks["sense_threshold"], waves)
+    for mode, found in back.items():
+        path.nand_delay[mode] = found["nand_delay"]
+        path.output_delay[mode] = found["output_delay"]
+        path.nand_output[mode] = found["nand_output"]
+    return path, blocks, front, back
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        nets = netlists(folder, args.header, args.netlist)
+        print(f"slice netlist: {'extracted by Magic' if nets.extracted else 'schematic'}")
+        log = run_ngspice(folder, "model_blocks", dc_deck(nets, args.vdd))
+        path, blocks, front, back = model(folder, nets, args.vdd, log)
+        fast, slow = path.access("fast"), path.access("slow")
+        times, droops = path.droop(DROOP_TABLE_END)
+        droop = float(droops[times <= DROOP_EVALUATE * 1.0001].max())
+        write_droop_table(folder / "droop.csv", times, droops)
+        reference = None
+        if not args.no_reference:
+            run_ngspice(folder, "model_reference", reference_deck(nets, args.vdd))
+            reference = reference_figures(folder, args.vdd)
+    except (BenchError, InputError, ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    half = args.vdd / 2
+    print("stages (ns), fast and slow mode:")
+    for name in path.stages["fast"]:
+        print(f"  {name:20s} {path.stages['fast'][name] * 1e9:7.4f} {path.stages['slow'][name] * 1e9:7.4f}")
+    print(f"  global bitline as simulated from the nand2: {back['fast']['simulated_gbl'] * 1e9:.4f} ns fast")
+    print(f"  lbl {blocks['lbl_capacitance'].at(args.vdd) * 1e15:.2f} fF at vdd, gbl {blocks['gbl_capacitance'].at(args.vdd) * 1e15:.2f} fF; "
+          f"stack {blocks['stack_current'].at(half, args.vdd) * 1e6:.2f} uA, weak keeper {blocks['weak_keeper_current'].at(half) * 1e6:.2f} uA, "
+          f"strong keeper {blocks['strong_keeper_current'].at(half) * 1e6:.2f} uA at vdd/2")
+    print(f"  nand2 threshold {blocks['nand_threshold']:.3f} V, sense threshold {blocks['sense_threshold']:.3f} V, "
+          f"edge charge {blocks['edge_charge'] * 1e15:.3f} fC over {blocks['edge_time'] * 1e9:.3f} ns")
+    print(f"access_ns = {fast * 1e9:.4f}")
+    print(f"access_slow_ns = {slow * 1e9:.4f}")
+    print(f"droop_mv = {droop * 1e3:.3f}")
+    print(f"eval_end_ns = {front['eval_end'] * 1e9:.4f}")
+    print(f"write_end_ns = {front['write_end'] * 1e9:.4f}")
+    # a 50% duty cycle: the high phase holds the evaluation (fast) or the whole read (slow), the low
+    # phase the write pulse
+    print(f"fmax_fast_mhz = {1e-6 / (2 * max(front['eval_end'], front['write_end'])):.1f}")
+    print(f"fmax_slow_mhz = {1e-6 / (2 * max(slow, front['write_end'])):.1f}")
+    if reference:
+        print(f"reference_access_ns = {reference['fast'] * 1e9:.4f}")
+        print(f"reference_access_slow_ns = {reference['slow'] * 1e9:.4f}")
+        print(f"reference_first_cycle_ns = {reference['fast_first'] * 1e9:.4f}")
+        print(f"reference_output_change_ns = {reference['change'] * 1e9:.4f}")
+        print(f"access_error_pct = {error_pct(fast, reference['fast']):.3f}")
+        print(f"access_slow_error_pct = {error_pct(slow, reference['slow']):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

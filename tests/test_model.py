@@ -1,0 +1,208 @@
+import math
+
+import numpy as np
+import pytest
+
+from barreg import model_bench
+from barreg.measure import InputError
+from barreg.model import Curve, ModelError, ReadPath, Surface, Waveform, crossing, driven_fall, error_pct, fall_time
+
+VDD = 1.8
+VOLTS = np.linspace(0, VDD, 181)
+
+
+def flat(value):
+    return Curve(VOLTS, np.full_like(VOLTS, value))
+
+
+# stages with a hand-computed answer
+
+def test_constant_current_fall():
+    # 10 fF through 0.9 V at 10 uA: 0.9 ns
+    assert fall_time(flat(10e-15), flat(10e-6), VDD, VDD / 2) == pytest.approx(0.9e-9, rel=1e-3)
+
+
+def test_resistive_fall_is_rc_log():
+    # a 100 kohm pull-down on 10 fF from 1.8 V to 0.6 V takes RC ln 3
+    resistor = Curve(VOLTS[1:], VOLTS[1:] / 100e3)
+    expected = 100e3 * 10e-15 * math.log(3)
+    assert fall_time(flat(10e-15), resistor, VDD, 0.6, points=4000) == pytest.approx(expected, rel=2e-3)
+
+
+def test_keeper_slows_the_fall_by_its_share():
+    # 20 uA of stack against 5 uA of keeper is 15 uA net
+    net = Curve(VOLTS, np.full_like(VOLTS, 20e-6)) - Curve(VOLTS, np.full_like(VOLTS, 5e-6))
+    assert fall_time(flat(10e-15), net, VDD, 0.9) == pytest.approx(10e-15 * 0.9 / 15e-6, rel=1e-3)
+
+
+def test_a_current_that_pushes_up_stalls_the_fall():
+    with pytest.raises(ModelError, match="stops falling"):
+        fall_time(flat(10e-15), flat(-1e-6), VDD, 0.9)
+
+
+def test_driven_fall_with_the_gate_already_on_matches_the_static_fall():
+    stack = Surface(VOLTS, [0.0, VDD], [np.zeros_like(VOLTS), np.full_like(VOLTS, 10e-6)])
+    crossed, _, _ = driven_fall(flat(10e-15), stack, np.array([0.0, 1e-9]), np.array([VDD, VDD]), VDD, 0.9)
+    assert crossed == pytest.approx(0.9e-9, rel=1e-3)
+
+
+def test_driven_fall_waits_for_its_gate():
+    # the gate steps on at 0.5 ns, so the same fall ends 0.5 ns later
+    stack = Surface(VOLTS, [0.0, VDD], [np.zeros_like(VOLTS), np.full_like(VOLTS, 10e-6)])
+    gate_times = np.array([0.0, 0.5e-9, 0.5001e-9, 3e-9])
+    crossed, _, _ = driven_fall(flat(10e-15), stack, gate_times, np.array([0, 0, VDD, VDD]), VDD, 0.9)
+    assert crossed == pytest.approx(1.4e-9, rel=2e-3)
+
+
+def test_surface_interpolates_between_gates():
+    stack = Surface(VOLTS, [0.0, VDD], [np.zeros_like(VOLTS), np.full_like(VOLTS, 10e-6)])
+    assert stack.at(1.0, VDD / 4) == pytest.approx(2.5e-6)
+
+
+def test_transfer_curve_threshold():
+    # an inverter-like curve from 1.8 V to 0 V between 0.6 and 1.2 V crosses 0.9 V at 0.9 V
+    out = np.clip((1.2 - VOLTS) / 0.6, 0, 1) * VDD
+    assert crossing(Curve(VOLTS, out), 0.9) == pytest.approx(0.9, abs=1e-3)
+
+
+def test_droop_of_an_unheld_line_is_the_edge_charge_over_its_capacitance():
+    path = read_path(hold=flat(0.0))
+    path.edge_charge, path.edge_time = 1e-15, 0.2e-9
+    assert path.worst_droop(500e-9) == pytest.approx(1e-15 / 10e-15, rel=1e-3)
+
+
+def test_a_keeper_holds_the_edge_dip_below_the_charge_over_capacitance():
+    # a linear keeper of 10 uS against 1 fC over 1 ns on 10 fF: dip = (Q/t)/g (1 - exp(-t g / C))
+    keeper = Curve(VOLTS, -(VDD - VOLTS) * 10e-6)
+    path = read_path(hold=keeper)
+    path.edge_charge, path.edge_time = 1e-15, 1e-9
+    expected = 1e-15 / 1e-9 / 10e-6 * (1 - math.exp(-1e-9 * 10e-6 / 10e-15))
+    assert path.worst_droop(500e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_leakage_settles_where_the_keeper_balances_it():
+    # 1 nA of leakage against a 10 uS keeper settles 0.1 mV down
+    hold = Curve(VOLTS, 1e-9 - (VDD - VOLTS) * 10e-6)
+    path = read_path(hold=hold)
+    path.edge_charge, path.edge_time = 0.0, 1e-12
+    times, droop = path.droop(500e-9)
+    assert droop[-1] == pytest.approx(1e-4, rel=0.05)
+
+
+def read_path(hold=None):
+    on = Surface(VOLTS, [0.0, VDD], [np.zeros_like(VOLTS), np.full_like(VOLTS, 20e-6)])
+    step = Waveform(np.array([0.0, 1e-12, 5e-9]), np.array([0.0, VDD, VDD]))
+    return ReadPath(
+        vdd=VDD, clock_to_enable={"fast": 0.3e-9, "slow": 0.35e-9}, enable_to_wordline=0.2e-9,
+        wordline={"fast": step, "slow": step}, lbl_capacitance=flat(10e-15), stack_current=on,
+        weak_keeper_current=flat(0.0), strong_keeper_current=flat(10e-6), nand_threshold=0.9,
+        gbl_capacitance=flat(10e-15), pulldown_current=on, sense_threshold=0.9,
+        nand_delay={"fast": 0.1e-9, "slow": 0.1e-9}, nand_output={"fast": step, "slow": step},
+        output_delay={"fast": 0.3e-9, "slow": 0.3e-9}, hold_current=hold)
+
+
+def test_access_is_the_sum_of_its_stages():
+    path = read_path()
+    # stages: 0.3 + 0.2 + local 10 fF * 0.9 V / 20 uA + 0.1 + global the same + 0.3
+    expected = 0.3e-9 + 0.2e-9 + 0.45e-9 + 0.1e-9 + 0.45e-9 + 0.3e-9
+    # the step waveforms cross vdd/2 half a picosecond after zero
+    assert path.access("fast") == pytest.approx(expected, abs=5e-12)
+
+
+def test_the_strong_keeper_slows_only_slow_mode():
+    path = read_path()
+    fast, slow = path.access("fast"), path.access("slow")
+    # 10 uA of the 20 uA stack is lost to the strong keeper, so the local bitline stage doubles,
+    # and the slow clock path is 0.05 ns longer
+    assert slow - fast == pytest.approx(0.45e-9 + 0.05e-9, abs=5e-12)
+
+
+def test_error_pct_in_both_orders():
+    assert error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert error_pct(0.9, 1.0) == pytest.approx(10.0)
+    assert error_pct(1.0, 1.1) == pytest.approx(9.0909, rel=1e-4)
+
+
+def test_error_pct_needs_a_positive_reference():
+    with pytest.raises(ModelError):
+        error_pct(1.0, 0.0)
+
+
+# missing or garbled simulator output
+
+def test_curve_rejects_a_value_that_is_not_a_number():
+    with pytest.raises(ModelError):
+        Curve([0.0, 1.0], [1.0, float("nan")])
+
+
+def test_curve_rejects_a_single_point():
+    with pytest.raises(ModelError):
+        Curve([0.0], [1.0])
+
+
+def test_echoed_lines_must_be_numbers():
+    with pytest.raises(InputError):
+        model_bench.echoed("capacitance 1.8 2e-14 nan\n", "capacitance", 3)
+    with pytest.raises(InputError):
+        model_bench.echoed("capacitance 1.8 2e-14\n", "capacitance", 3)
+    with pytest.raises(InputError):
+        model_bench.echoed("capacitance 1.8 x 1e-14\n", "capacitance", 3)
+
+
+def test_a_missing_echoed_line_fails():
+    with pytest.raises(InputError, match="no inner_node"):
+        model_bench.echoed("capacitance 1.8 2e-14 1e-14\n", "inner_node", 1)
+
+
+def test_a_nested_sweep_with_ragged_steps_fails():
+    volts = np.array([1.8, 0.9, 0.0, 1.8, 0.0])
+    gates = np.array([0.0, 0.0, 0.0, 1.8, 1.8])
+    with pytest.raises(InputError):
+        model_bench.surface(volts, gates, np.zeros(5))
+
+
+def test_a_nested_sweep_becomes_a_surface():
+    volts = np.array([1.8, 0.9, 0.0, 1.8, 0.9, 0.0])
+    gates = np.array([0.0, 0.0, 0.0, 1.8, 1.8, 1.8])
+    values = np.array([0, 0, 0, 3e-6, 2e-6, 0])
+    found = model_bench.surface(volts, gates, values)
+    assert found.at(0.9, 1.8) == pytest.approx(2e-6)
+    assert found.at(1.8, 0.0) == 0
+
+
+def test_a_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(InputError):
+        model_bench.swept(tmp_path, "read_fast.dat", "xr.lbl_a", "vfr")
+
+
+def test_a_garbled_sweep_file_fails(tmp_path):
+    (tmp_path / "read_fast.dat").write_text("v-sweep v(xr.lbl_a) i(vfr)\n1.8 1.8 -1e-5\n1.7 oops -1e-5\n")
+    with pytest.raises(InputError):
+        model_bench.swept(tmp_path, "read_fast.dat", "xr.lbl_a", "vfr")
+
+
+def test_a_netlist_without_the_blocks_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* barreg_slice, extracted by Magic\n.subckt barreg_slice a b\n.ends\n")
+    code = model_bench.main(["--out", str(tmp_path / "run"), "--header", str(tmp_path / "header.spice"),
+                             "--netlist", str(cells), "--vdd", "1.8"])
+    assert code == 1
+
+
+def test_slice_capacitors_are_read_from_the_netlist():
+    caps = model_bench.capacitors("Cw0 lbl_a lbl_b 2.5e-16\nC1 lbl_a vss 1e-15\nX0 a b c d nfet\n")
+    assert model_bench.coupling(caps, "lbl_a", "lbl_b") == pytest.approx(2.5e-16)
+    assert model_bench.net_capacitance(caps, "lbl_a") == pytest.approx(1.25e-15)
+
+
+def test_an_unreadable_capacitor_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.capacitors("Cw0 lbl_a lbl_b 2.5q\n")
+
+
+def test_a_netlist_with_two_slices_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* barreg_slice, extracted by Magic\n.subckt barreg_slice a b\n.ends\n"
+                     "* barreg_slice\n.subckt barreg_slice a b\n.ends\n")
+    with pytest.raises(model_bench.BenchError, match="exactly once"):
+        model_bench.netlists(tmp_path, tmp_path / "header.spice", cells)
