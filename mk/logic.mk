@@ -41,3 +41,15 @@ define newline
 
 
 endef
+
+# mapped netlist in Verilog, for the Icarus power-up test with the kit's cell models
+logic: build/barreg_logic.v
+
+build/barreg_logic.v: build/barreg_logic.json
+	yosys -q -p 'read_json $<; write_verilog -noattr $@.part'
+	mv $@.part $@
+
+.PHONY: logic_bench
+logic_bench: logic
+	@mkdir -p build/logic_bench
+	SIGNOFF_DIR=$(CURDIR)/build/logic_bench python3 scripts/logic_bench.py
