@@ -7,6 +7,8 @@ CORNER ?= tt
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/setup_hold.mk
 
 .PHONY: all body stimulus sim test signoff clean
 
@@ -31,3 +33,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# the read model over the whole supply and temperature range, run by hand and never by CI
+.PHONY: model-sweep
+model-sweep: all
+	python3 scripts/model_sweep.py

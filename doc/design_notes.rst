@@ -31,7 +31,27 @@ Under ``uic`` the clock pin (the output of the bench's clkbuf_4) shows one short
 Standby leakage
 ---------------
 
-The first cut draws 2.40 uA from its supply at tt and 85 C with the clock stopped low, twelve times the 200 nA stretch row of the specification. Block runs at the same corner put 0.76 uA in the three decoders, about 0.75 uA in the column periphery (output latches, write drivers and global bitlines), 0.26 uA in barreg_timing, 0.13 uA in the 256 cells and about 0.5 uA in the logic. Nearly all of it flows through pfet_01v8 devices that are off in standby at the minimum length of 0.15 um: a 3 um device leaks 12.5 nA there and 0.12 nA at 0.18 um. The fix planned for the next step is a length of 0.18 um on the pull-ups that are off in standby (wordline drivers, wide timing drivers, periphery pull-ups and cell pull-ups), which also eases the write. It has not been simulated yet, and the row stays open.
+The macro draws 2.40 uA from its supply at tt and 85 C with the clock stopped low, twelve times the 200 nA stretch row of the specification. Block runs at the same corner put 0.76 uA in the three decoders, 0.26 uA in barreg_timing, about 0.7 uA in the column periphery (output latches, write drivers, global bitlines and the slices' nand2s), 0.13 uA in the 256 cells and 2 nA in the logic. Nearly all of it flows through pfet_01v8 devices that are off in standby at the minimum length of 0.15 um. A 3 um device leaks 12.5 nA there at 0.15 um and 0.12 nA at 0.18 um, for 20% less drive.
+
+Three attempts were simulated on the schematic with the leakage bench at tt and 85 C, in a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Standby current
+   * - 1
+     - Every 0.15 um pfet of the decoders, timing, global bitlines, output latches, write drivers and the slice's nand2s at 0.18 um and 1.25 times the width
+     - 267 nA
+   * - 2
+     - Attempt 1, and the keeper inverter pfet and strong-keeper enable of every local bitline head
+     - 251 nA
+   * - 3
+     - Attempt 2, and the cell pull-ups at 0.18 um
+     - 156 nA
+
+Attempt 2 costs fast-mode access at ss: 1.595 ns against 1.408 ns on the schematic, because the clock path of barreg_timing is slower (0.52 ns to the row-gate enable against 0.43 ns). Attempt 3 meets the stretch row on the schematic, but the drawn cell does not take a 0.18 um pull-up: the cell row then breaks the n-well spacing rule (nwell.2a, 8 errors in KLayout and 9 in Magic). None of the three is built. The change needs the cell redrawn with a merged n-well and the timing block's clock path resized, and every row judged again.
 
 Leakage deck integration
 ------------------------
@@ -145,3 +165,28 @@ Stalled start of access_slow
 ----------------------------
 
 access_slow stopped 0.5 ps into its transient at fs with 1.98 V and 85 C, a crossing outside the locked corners, with "Timestep too small" at the body node of a pfet_01v8 in an extracted slice. Under ``uic`` every node but the preloads starts at 0 V, and with trtol=1 the first steps from the 50 ps guess were cut below ngspice's minimum. The deck now starts from a 5 ps step (the step argument of ``.tran``), which changes nothing once the step is set by the truncation error, and the same crossing then met its rows (1.091 ns access, 0.420 ns write margin).
+
+Read model against its transistor reference
+-------------------------------------------
+
+The first model took the read stack current with the wordline already at the supply, from the wordline's 50% point on. It read 1.373 ns at ss against 1.609 ns for the one-column transistor reference (14.7%, close to the 15% limit), and the local bitline stage alone was 0.197 ns against 0.357 ns. The read wordline rises slowly under the load of 16 columns, so the stack current grows with it. The model now tabulates the stack current against both the line and the wordline voltage (nested DC sweeps) and integrates the fall along the wordline waveform of its periphery simulation. The global bitline is handled the same way, against the nand2 output that the stage simulation gives. The error is now 0.04 to 1.8% over the five corners.
+
+Droop of the read model
+-----------------------
+
+An edge dip estimated from the slice's extracted coupling capacitors and the inner node of the selected read stack, all charge arriving at once, gave 152 mV at ss, ten times the transistor figure, because the keepers restore the line while the charge arrives. The model now takes the charge that a held line gives up at the start of eval from a transient block simulation (the line forced at the supply while its own wordline rises on a stored 0, port b reads a 1 beside it and the write bitlines swap) and feeds it in over the time in which 80% of it arrives, against the keeper and leakage currents of the DC sweeps. At ff this gives 17.6 mV against the 22.5 mV of the droop bench.
+
+DC sweeps that flipped a cell
+-----------------------------
+
+With the stored values set by ``.nodeset``, the held-line sweep at tt and ff found the selected cell storing a 1, so the line discharged and the model's droop read the full supply. Sources on the storage nodes now hold every cell's value in the DC sweeps.
+
+Slow DC sweeps under signoff
+----------------------------
+
+Run by signoff, the model's nested DC sweeps took about ten times as long as by hand (more than six minutes against 30 s for the sweeps at tt). The cause is the ``ngbehavior=hsa`` line of signoff's ngspice init file. The model bench runs ngspice with an init file of its own that sets only ``num_threads=1`` and ``ng_nomodcheck``, and its decks select the sparse solver. The figures do not depend on it, since the kit's combined models need no compatibility mode.
+
+Model under a planted fault
+---------------------------
+
+With strong_keeper_size applied (the slice's strong keeper and its enable drawn at the nand2 pfet size) and the slice redrawn, the model bench at fs gave a slow-mode model access of 1.707 ns against 1.380 ns on the clean design, and a fast-mode access of 1.330 ns against 1.311 ns. Its transistor reference gave 2.149 ns and 1.469 ns in slow mode. The model's slow-mode error grows to 20.6% under the fault, where the stronger keeper holds the line near the nand2 threshold for longer than the quasi-static currents predict.

@@ -21,7 +21,7 @@ The plan of the macro was reviewed before and during the first cut by reading an
      - high
      - pinv was not among the registered inputs. Launched with word 5 and changed just after the edge, it would have inverted the parity of word 6, and four or more flag errors would follow.
      - pinv is captured at the rising edge with waddr, wdata and we.
-     - pattern_fast changes every input 0.5 ns after the edge, the hold time, and counts flag_errors (parity_flag). The logic bench is not built yet.
+     - pattern_fast changes every input 0.5 ns after the edge, the hold time, and counts flag_errors (parity_flag). The logic bench writes words 5 and 10 with pinv in its directed pattern and pinv at random in its seeded pattern, and counts flag_errors (parity_flag_model).
    * - R3
      - high
      - The preloads named paths such as ``xdut.xcol3.xslice.xcell5.q``. Once the slice is extracted flat that node is ``xcell5_q``, and the sign-off tool renames a path only where the slice sits at deck level, so the preload would be lost with a warning that voids the run.
@@ -95,8 +95,8 @@ The plan of the macro was reviewed before and during the first cut by reading an
    * - R17
      - low
      - No setup or hold time was given for any input. A read address changed at the clock edge gave a runt on the old row.
-     - Setup and hold of every input in both modes are to be characterised by a deck outside CI and given in the datasheet.
-     - Not done yet. It is listed as setup_hold in signoff/pending.
+     - Setup and hold of every input in both modes are characterised at ss and fs (and hold at ff) on a reduced macro outside CI, and the datasheet gives them. The read-address setup it gives is the one at which the other row's wordline stays below 10% of vdd (0.106 ns at ss), longer than the 0.027 ns at which the read is still right.
+     - ``make setup-hold`` (35 runs, doc/setup_hold.rst), recorded in the datasheet.
    * - R18
      - medium
      - The wire loads assumed 5 um columns and 3 um rows.
@@ -120,5 +120,5 @@ The plan of the macro was reviewed before and during the first cut by reading an
    * - R22
      - medium
      - A model bench listing only barreg_slice and including the schematic blocks from spice/ would silently simulate the schematic slice.
-     - The model bench will list every block it uses and include nothing from spice/.
-     - Not built yet. The model is listed in signoff/pending.
+     - The model bench lists every block that it and its reference use, includes only the netlist and header that signoff writes, and stops on a netlist that defines barreg_slice more than once.
+     - model_agreement at every corner. The bench's log names the slice netlist it was given ("slice netlist: extracted by Magic"), and its block decks probe the extracted node names (``xcell7_q``).

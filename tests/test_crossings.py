@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import subprocess
 import sys
@@ -9,16 +8,11 @@ import pytest
 
 from barreg import pattern
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = ROOT / "benches" / "crossings"
 NAME = "pattern_slow_50mhz"
-
-
-def load_script():
-    spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def clock(text):
@@ -99,7 +93,7 @@ def test_deck_follows_the_slow_deck():
 def test_crossings_are_new_corners_in_range():
     corners = tomllib.loads((CROSSINGS / "corners.toml").read_text())["corner"]
     locked = tomllib.loads((ROOT / "signoff" / "barreg.limits.toml").read_text())["corner"]
-    assert [corner["name"] for corner in corners] == load_script().CROSSINGS
+    assert [corner["name"] for corner in corners] == load_script("crossings").CROSSINGS
 
     def key(corner):
         return corner["process"], corner["vdd"], corner["temp"], corner.get("res"), corner.get("cap")
