@@ -26,7 +26,7 @@ Barreg is a 16-word by 16-bit register file macro for the integer core of a sky1
 
 ## Results
 
-Every figure below comes from the CI sign-off run of commit 75dc49c (`.ci/run` in a fresh clone, whose figures equal those of the run of 5483657), on signoff/barreg.toml and signoff/barreg_slice.toml. Benches that hold the read slice simulate its extracted netlist (Magic, capacitance only) with every other block as its schematic with estimated wire loads, and the mapped logic from the PDK's cell netlists. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples. The rows marked as the project's own are in signoff/barreg.toml, not in the locked limits.
+Every figure below comes from the CI sign-off run of commit 19f7f97 (`.ci/run` in a fresh clone with nothing beside it), on signoff/barreg.toml and signoff/barreg_slice.toml, which both ended SIGNOFF PASS. Benches that hold the read slice simulate its extracted netlist (Magic, capacitance only) with every other block as its schematic with estimated wire loads, and the mapped logic from the PDK's cell netlists. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples. The rows marked as the project's own are in signoff/barreg.toml, not in the locked limits.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -46,29 +46,34 @@ Every figure below comes from the CI sign-off run of commit 75dc49c (`.ci/run` i
 | The same at 85 C (keeper_contention_hot, own) | 4.0 ns | 0.68 ns | fs, 85 C | extracted slice | met |
 | Write wordline after the read closes, fast mode (read_before_write_fast, own) | at least 0.1 ns | 3.77 ns | ss | extracted slice in the schematic array | met |
 | Write wordline after the read closes, slow mode (read_before_write_slow, own) | at least 0.1 ns | 0.41 ns | ff | extracted slice in the schematic array | met |
-| Parity flag errors on the model (parity_flag_model) | 0 | | | | not built |
-| Model against the extracted slice (model_agreement) | 15% | | | | not built |
-| Logic bench, reset, route and slack (logic_*) | 0 | | | | not built |
+| Read model against the extracted slice, fast-mode access (model_agreement) | 15% | 1.8% | fs | model against a one-column transistor reference with the extracted slice | met |
+| Parity flag errors on the model (parity_flag_model) | 0 | 0 | | logic RTL and behavioural array, Icarus | met |
+| Logic bench failures (logic_bench) | 0 | 0 | | logic RTL and behavioural array, Icarus | met |
+| Unknown outputs after power-up and one clock (logic_reset) | 0 | 0 | | logic RTL and mapped netlist, Icarus | met |
+| Routing violations of the logic (logic_route) | 0 | 0 | | stock OpenROAD flow, sky130hd | met |
+| Logic setup and hold slack, 5% derate (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | at least 0 ns | setup 0.00 ns, hold 0.25 ns | slow and fast | routed logic | met |
 | Stretch: fast-mode access at ss, extracted (access_fast_slow_corner) | 2.0 ns | 1.61 ns | ss | extracted slice in the schematic array | met |
 | Stretch: standby leakage at 85 C (standby_leakage) | 200 nA | 2404 nA | tt, 85 C | schematic | missed |
 
-The drawn slice has no DRC error in either deck and matches its schematic in LVS, and each planted fault fails its row: strong_keeper_size fails keeper_contention_hot, write_complement fails write_flip, and keeper_gate_net fails lvs. Read access at tt is 1.07 ns in fast mode and 1.14 ns in slow mode. The open items, with their reasons, are listed in signoff/pending. The crossings of the corners (doc/crossings.rst) were run outside CI.
+The drawn slice has no DRC error in either deck and matches its schematic in LVS, and each planted fault fails its row: strong_keeper_size fails keeper_contention_hot, write_complement fails write_flip, parity_bit_dropped fails parity_flag_model (the flag row of the logic bench, since a parity tree short of a bit leaves every data bit right), and keeper_gate_net fails lvs. Read access at tt is 1.07 ns in fast mode and 1.14 ns in slow mode. The read model (barreg/model.py) agrees with its transistor reference to within 0.04 to 1.8% at the five corners, and that reference with the whole macro's access_fast to within 0.8%. The logic's setup slack is zero at both corners because the read address latches borrow time (up to 1.09 ns at the slow corner, within their limit), and its worst flip-flop or output path has 0.80 ns of slack. The only open item is the standby leakage stretch row, with three simulated attempts, in signoff/pending. The crossings of the corners (doc/crossings.rst), the setup and hold characterisation (doc/setup_hold.rst) and the model's sweep over supply and temperature (doc/datasheet.rst) were run outside CI.
 
-CI took 45 minutes of wall time and 173.4 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. signoff ran four simulations at a time, because a whole-macro run holds 4.3 GB. The ngspice minutes of each part, as `.ci/run` prints them, against the plan's CPU targets:
+CI took 42 minutes of wall time and 152.5 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. signoff ran four simulations at a time, because a whole-macro run holds 4.3 GB. The minutes of each part, from the ngspice times that `.ci/run` prints and, for the model and the flow, from their own logs, against the plan's CPU targets:
 
 | Part | Runs | CPU-minutes | Target |
 |---|---|---|---|
-| pattern_fast, 5 corners | 5 | 56.3 | 65 |
-| pattern_slow, 5 corners | 5 | 40.4 | 45 |
-| access_fast and access_slow, 5 corners each | 10 | 45.5 | 45 |
-| write, 50 samples | 50 | 6.4 | 8 |
-| keeper contention, 150 samples | 150 | 5.8 | 6 |
-| hold_snm, droop and leakage | 252 | 9.2 | 6 |
-| faults: write_complement and strong_keeper_size (keeper_gate_net is an lvs run of seconds) | 100 | 7.2 | 12 |
+| pattern_fast, 5 corners | 5 | 44.0 | 65 |
+| pattern_slow, 5 corners | 5 | 34.4 | 45 |
+| access_fast and access_slow, 5 corners each | 10 | 36.7 | 45 |
+| write, 50 samples | 50 | 5.0 | 8 |
+| keeper contention, 150 samples | 150 | 5.0 | 6 |
+| hold_snm, droop and leakage | 252 | 7.3 | 6 |
+| faults: write_complement and strong_keeper_size (keeper_gate_net is an lvs run and parity_bit_dropped an Icarus run, of seconds each) | 100 | 6.9 | 12 |
 | slice_droop | 1 | 0.1 | 3 with drc, lvs and pex |
-| all ngspice runs | 573 | 170.9 | |
+| model, 5 corners (block decks and transistor reference, elapsed time of its ngspice runs) | 20 | 8.6 | 8 |
+| logic flow (the flow's own logs; the logic bench takes about a second) | 1 | 1.2 | 6 |
+| all ngspice runs that `.ci/run` times | 573 | 139.3 | |
 
-The remaining 2.5 CPU-minutes went to signoff itself, the logic and layout build and the project's tests. Each pattern_fast run took 10.5 to 12.2 minutes and 15,000 to 18,200 Newton iterations, each pattern_slow run 7 to 9 minutes and 8,400 to 10,200 iterations, and each access run 3.8 to 5.6 minutes.
+The rest of the 152.5 CPU-minutes went to signoff itself, the logic and layout build, the flow's make and timing sessions and the project's tests. Each pattern_fast run took 8.2 to 9.3 minutes and 15,000 to 18,200 Newton iterations, each pattern_slow run 6.2 to 7.5 minutes and 8,400 to 10,200 iterations, and each access run 3.0 to 4.6 minutes.
 
 ## Setting up
 
