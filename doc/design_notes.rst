@@ -169,12 +169,12 @@ access_slow stopped 0.5 ps into its transient at fs with 1.98 V and 85 C, a cros
 Read model against its transistor reference
 -------------------------------------------
 
-The first model took the read stack current with the wordline already at the supply, from the wordline's 50% point on. It read 1.373 ns at ss against 1.609 ns for the one-column transistor reference (14.7%, close to the 15% limit), and the local bitline stage alone was 0.197 ns against 0.357 ns. The read wordline rises slowly under the load of 16 columns, so the stack current grows with it. The model now tabulates the stack current against both the line and the wordline voltage (nested DC sweeps) and integrates the fall along the wordline waveform of its periphery simulation. The global bitline is handled the same way, against the nand2 output that the stage simulation gives. The error is now 0.04 to 1.8% over the five corners.
+The first model took the read stack current with the wordline already at the supply, from the wordline's 50% point on. It read 1.373 ns at ss against 1.609 ns for the one-column transistor reference (14.7%, close to the 15% limit), and the local bitline stage alone was 0.197 ns against 0.357 ns. The read wordline rises slowly under the load of 16 columns, so the stack current grows with it. The model now tabulates the stack current against both the line and the wordline voltage (nested DC sweeps) and integrates the fall along the wordline waveform of its periphery simulation. The global bitline is handled the same way, against the nand2 output that the stage simulation gives. The error is now 0.04 to 1.8% over the five corners (the CI run of commit 19f7f97).
 
 Droop of the read model
 -----------------------
 
-An edge dip estimated from the slice's extracted coupling capacitors and the inner node of the selected read stack, all charge arriving at once, gave 152 mV at ss, ten times the transistor figure, because the keepers restore the line while the charge arrives. The model now takes the charge that a held line gives up at the start of eval from a transient block simulation (the line forced at the supply while its own wordline rises on a stored 0, port b reads a 1 beside it and the write bitlines swap) and feeds it in over the time in which 80% of it arrives, against the keeper and leakage currents of the DC sweeps. At ff this gives 17.6 mV against the 22.5 mV of the droop bench.
+An edge dip estimated from the slice's extracted coupling capacitors and the inner node of the selected read stack, all charge arriving at once, gave 152 mV at ss, ten times the transistor figure, because the keepers restore the line while the charge arrives. The model now takes the charge that a held line gives up at the start of eval from a transient block simulation (the line forced at the supply while its own wordline rises on a stored 0, port b reads a 1 beside it and the write bitlines swap) and feeds it in over the time in which 80% of it arrives, against the keeper and leakage currents of the DC sweeps. At ff this gives 17.6 mV against the 22.5 mV of the droop bench, both in the CI run of commit 19f7f97.
 
 DC sweeps that flipped a cell
 -----------------------------
@@ -189,4 +189,4 @@ Run by signoff, the model's nested DC sweeps took about ten times as long as by 
 Model under a planted fault
 ---------------------------
 
-With strong_keeper_size applied (the slice's strong keeper and its enable drawn at the nand2 pfet size) and the slice redrawn, the model bench at fs gave a slow-mode model access of 1.707 ns against 1.380 ns on the clean design, and a fast-mode access of 1.330 ns against 1.311 ns. Its transistor reference gave 2.149 ns and 1.469 ns in slow mode. The model's slow-mode error grows to 20.6% under the fault, where the stronger keeper holds the line near the nand2 threshold for longer than the quasi-static currents predict.
+With strong_keeper_size applied to a clone of commit c1a8b36 (the slice's strong keeper and its enable drawn at the nand2 pfet size) and the slice redrawn by ``make all``, ``signoff sim signoff/barreg.toml model --corner fs`` gave a slow-mode model access of 1.707 ns against 1.380 ns on the clean design, and a fast-mode access of 1.330 ns against 1.311 ns (the clean figures from the CI run of commit 19f7f97). Its transistor reference gave 2.149 ns and 1.469 ns in slow mode. The model's slow-mode error grows to 20.6% under the fault, where the stronger keeper holds the line near the nand2 threshold for longer than the quasi-static currents predict.
