@@ -309,7 +309,7 @@ The runs are made by
 .. code-block:: text
 
    python3 scripts/setup_hold.py run
-   make -f Makefile -f mk/setup_hold.mk setup-hold
+   make setup-hold
 
 The second form first builds the logic and the slice. For each corner, mode and kind the script writes a stimulus, a deck and a one-bench configuration that includes signoff/barreg.toml to build/setup_hold/CORNER/CASE/, runs ``signoff sim`` on it (at most three runs at a time), judges the waveforms and writes the next run that the boundaries call for. It prints the table and writes build/setup_hold/results.csv. ``--corner`` and ``--kind`` select part of the plan, ``list`` prints it, ``table`` judges the runs already made without simulating, and ``--rst`` also prints the tables above. ``--resume`` keeps a run made before with the same stimulus. ``python3 scripts/setup_hold.py write`` rewrites benches/setup_hold/reduced.spice and benches/setup_hold/analysis.spice, which tests/test_setup_hold.py checks for staleness. A run that fails, a missing waveform column or an edge that cannot be found fails the whole call.
 
