@@ -6,6 +6,25 @@ COLUMN_UM = 10.6
 SLICE_UM = 27.255
 
 
+def bus(name, width):
+    return [f"{name}{bit}" for bit in range(width)]
+
+
+def periphery_lines(read_bits):
+    """Instance lines of the logic, barreg_timing and the three decoders; read_bits[port] names the 16
+    latch outputs that the port's parity checker sees."""
+    pins = (["clk_l"] + bus("raddr_a", 4) + bus("raddr_b", 4) + bus("waddr", 4) + bus("wdata", BITS - 1) + ["we", "pinv"]
+            + read_bits["a"] + read_bits["b"] + bus("raddr_a_q", 4) + bus("raddr_b_q", 4) + bus("waddr_q", 4)
+            + bus("wbit_q", BITS) + ["we_q", "perr_a", "perr_b", "vdd", "vss"])
+    lines = ["* logic", "xlogic " + " ".join(pins) + " barreg_logic", ""]
+    lines += ["* timing", "xtiming clk mode we_q clk_l ren_a ren_b pre lat lat_n gpre wen slow_n vdd vss barreg_timing", ""]
+    lines += ["* decoders"]
+    for name, address, enable, line in (("xdec_a", "raddr_a_q", "ren_a", "rwl_a"), ("xdec_b", "raddr_b_q", "ren_b", "rwl_b"),
+                                        ("xdec_w", "waddr_q", "wen", "wwl")):
+        lines.append(" ".join([name, *bus(address, 4), enable, *bus(line, WORDS), "vdd vss barreg_decoder"]))
+    return lines + [""]
+
+
 def column_lines(column, outputs):
     """Instance lines of one column, with its latch outputs named by port in outputs."""
     near = [f"rwl_a{w}" for w in range(8)] + [f"rwl_b{w}" for w in range(8)] + [f"wwl{w}" for w in range(8)]

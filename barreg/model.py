@@ -33,11 +33,6 @@ class Curve:
             raise ModelError(f"{volts} V lies outside the curve's {self.volts[0]:.3g} to {self.volts[-1]:.3g} V")
         return np.interp(volts, self.volts, self.values)
 
-    def __sub__(self, other):
-        volts = np.union1d(self.volts, other.volts)
-        volts = volts[(volts >= max(self.volts[0], other.volts[0])) & (volts <= min(self.volts[-1], other.volts[-1]))]
-        return Curve(volts, self.at(volts) - other.at(volts))
-
 
 @dataclass
 class Surface:
@@ -95,22 +90,6 @@ def driven_fall(capacitance, current, gate_times, gate_volts, v_start, v_end, st
     v0, v1 = volts[-2], volts[-1]
     crossed = times[-2] + (v0 - v_end) / (v0 - v1) * step if v0 != v1 else times[-1]
     return crossed, np.array(times), np.array(volts)
-
-
-def fall_time(capacitance, current, v_start, v_end, points=400):
-    """Time for a node to fall from v_start to v_end: the integral of C(V) dV / I(V).
-
-    capacitance in farads and current in amperes are Curves; current is the net current
-    that discharges the node, so it must stay positive over the whole fall.
-    """
-    if v_end >= v_start:
-        raise ModelError(f"a fall must end below its start ({v_start} V to {v_end} V)")
-    volts = np.linspace(v_end, v_start, points)
-    net = current.at(volts)
-    if np.any(net <= 0):
-        stall = volts[net <= 0].max()
-        raise ModelError(f"the node stops falling at {stall:.3f} V, where the net current is not positive")
-    return float(np.trapezoid(capacitance.at(volts) / net, volts))
 
 
 def crossing(curve, level):
@@ -243,10 +222,6 @@ class ReadPath:
                 guess = 0.5 * (guess + updated)
             volts[index] = guess
         return times, self.vdd - volts
-
-    def worst_droop(self, evaluate):
-        times, droop = self.droop(evaluate)
-        return float(droop.max())
 
 
 def error_pct(model, reference):

@@ -100,10 +100,6 @@ def net_capacitance(caps, net):
     return sum(value for first, second, value in caps if net in (first, second) and first != second)
 
 
-def coupling(caps, net, other):
-    return sum(value for first, second, value in caps if {first, second} == {net, other})
-
-
 def netlists(folder, header, cells):
     text = Path(cells).read_text()
     # ngspice keeps the first of two definitions, so a second slice would silently stand in
@@ -240,7 +236,7 @@ def control(analyses):
 
 # block simulations
 
-def slice_line(name, wordline_a, slow_n, lbl_node="off"):
+def slice_line(name, wordline_a, slow_n):
     """An extracted slice with one port a wordline driven and everything else idle."""
     rwl_a = ["off"] * 8
     rwl_a[WORD] = wordline_a
@@ -380,7 +376,6 @@ def output_deck(nets, vdd, lbl_waves):
 
 # the transistor reference: one column of the read path
 
-REFERENCE_PERIOD = 10e-9
 REFERENCE_EDGES = [2e-9, 12e-9, 22e-9]     # cycles 1 and 2 fast, cycle 3 slow
 REFERENCE_HIGH = [5e-9, 5e-9, 10e-9]
 

@@ -5,7 +5,7 @@ import pytest
 
 from barreg import model_bench
 from barreg.measure import InputError
-from barreg.model import Curve, ModelError, ReadPath, Surface, Waveform, crossing, driven_fall, error_pct, fall_time
+from barreg.model import Curve, ModelError, ReadPath, Surface, Waveform, crossing, driven_fall, error_pct
 
 VDD = 1.8
 VOLTS = np.linspace(0, VDD, 181)
@@ -17,27 +17,32 @@ def flat(value):
 
 # stages with a hand-computed answer
 
+def steady(current):
+    """A pull-down whose gate is on from the start, with the net current current(V)."""
+    gate = np.array([0.0, 1e-12])
+    return lambda v_start, v_end: driven_fall(flat(10e-15), lambda volts, _: current(volts), gate,
+                                              np.array([VDD, VDD]), v_start, v_end)[0]
+
+
 def test_constant_current_fall():
     # 10 fF through 0.9 V at 10 uA: 0.9 ns
-    assert fall_time(flat(10e-15), flat(10e-6), VDD, VDD / 2) == pytest.approx(0.9e-9, rel=1e-3)
+    assert steady(lambda volts: 10e-6)(VDD, VDD / 2) == pytest.approx(0.9e-9, rel=1e-3)
 
 
 def test_resistive_fall_is_rc_log():
     # a 100 kohm pull-down on 10 fF from 1.8 V to 0.6 V takes RC ln 3
-    resistor = Curve(VOLTS[1:], VOLTS[1:] / 100e3)
     expected = 100e3 * 10e-15 * math.log(3)
-    assert fall_time(flat(10e-15), resistor, VDD, 0.6, points=4000) == pytest.approx(expected, rel=2e-3)
+    assert steady(lambda volts: volts / 100e3)(VDD, 0.6) == pytest.approx(expected, rel=2e-3)
 
 
 def test_keeper_slows_the_fall_by_its_share():
     # 20 uA of stack against 5 uA of keeper is 15 uA net
-    net = Curve(VOLTS, np.full_like(VOLTS, 20e-6)) - Curve(VOLTS, np.full_like(VOLTS, 5e-6))
-    assert fall_time(flat(10e-15), net, VDD, 0.9) == pytest.approx(10e-15 * 0.9 / 15e-6, rel=1e-3)
+    assert steady(lambda volts: 20e-6 - 5e-6)(VDD, 0.9) == pytest.approx(10e-15 * 0.9 / 15e-6, rel=1e-3)
 
 
 def test_a_current_that_pushes_up_stalls_the_fall():
     with pytest.raises(ModelError, match="stops falling"):
-        fall_time(flat(10e-15), flat(-1e-6), VDD, 0.9)
+        steady(lambda volts: -1e-6)(VDD, 0.9)
 
 
 def test_driven_fall_with_the_gate_already_on_matches_the_static_fall():
@@ -68,7 +73,7 @@ def test_transfer_curve_threshold():
 def test_droop_of_an_unheld_line_is_the_edge_charge_over_its_capacitance():
     path = read_path(hold=flat(0.0))
     path.edge_charge, path.edge_time = 1e-15, 0.2e-9
-    assert path.worst_droop(500e-9) == pytest.approx(1e-15 / 10e-15, rel=1e-3)
+    assert path.droop(500e-9)[1].max() == pytest.approx(1e-15 / 10e-15, rel=1e-3)
 
 
 def test_a_keeper_holds_the_edge_dip_below_the_charge_over_capacitance():
@@ -77,7 +82,7 @@ def test_a_keeper_holds_the_edge_dip_below_the_charge_over_capacitance():
     path = read_path(hold=keeper)
     path.edge_charge, path.edge_time = 1e-15, 1e-9
     expected = 1e-15 / 1e-9 / 10e-6 * (1 - math.exp(-1e-9 * 10e-6 / 10e-15))
-    assert path.worst_droop(500e-9) == pytest.approx(expected, rel=0.02)
+    assert path.droop(500e-9)[1].max() == pytest.approx(expected, rel=0.02)
 
 
 def test_leakage_settles_where_the_keeper_balances_it():
@@ -191,8 +196,8 @@ def test_a_netlist_without_the_blocks_fails(tmp_path):
 
 def test_slice_capacitors_are_read_from_the_netlist():
     caps = model_bench.capacitors("Cw0 lbl_a lbl_b 2.5e-16\nC1 lbl_a vss 1e-15\nX0 a b c d nfet\n")
-    assert model_bench.coupling(caps, "lbl_a", "lbl_b") == pytest.approx(2.5e-16)
     assert model_bench.net_capacitance(caps, "lbl_a") == pytest.approx(1.25e-15)
+    assert model_bench.net_capacitance(caps, "lbl_b") == pytest.approx(2.5e-16)
 
 
 def test_an_unreadable_capacitor_fails():
