@@ -5,7 +5,7 @@ Barreg is a register file macro for sky130. It stores 16 words of 16 bits (15 da
 
 The array is built from nfet_01v8 and pfet_01v8 at transistor level, and the read slice (eight cells, both ports' local bitline heads and both NAND2s) is drawn, 10.6 um wide and 27.255 um tall with cells at a 1.95 um pitch. The address latches, write registers and parity logic are sky130_fd_sc_hd cells. rtl/barreg_model.sv is a behavioural model of the whole macro, with its pins and the timing of this datasheet, for simulation in a system.
 
-Every figure below says whether it comes from the extracted slice in the schematic array, the schematic, the read model or the logic, and names the run that made it. "CI" means the sign-off runs of `.ci/run` on commits 19f7f97 and 0899340, which gave the same figures.
+Every figure below says whether it comes from the extracted slice in the schematic array, the schematic, the read model or the logic, and names the run that made it. "CI" means the sign-off runs of `.ci/run` on commits 19f7f97, 0899340 and 3214438, which gave the same figures.
 
 Pins
 ----

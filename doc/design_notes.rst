@@ -61,7 +61,7 @@ With trapezoidal integration the supply current of the leakage deck rang by abou
 CI time
 -------
 
-The first whole CI run took 66 minutes of wall time and 256 CPU-minutes, against 240 CPU-minutes planned. The five pattern_fast runs took 101 CPU-minutes, the five pattern_slow runs 70 and the ten access runs 48. Most of the remaining 37 CPU-minutes went to the 50 write samples, about 50 s each and mostly parsing. The Newton iteration counts stayed under the plan's 3,000 a cycle (about 1,100 a 10 ns cycle in pattern_fast), so the excess comes from the cost of each iteration. Only four runs share the 8 cores at a time, because a whole-macro run needs 4.3 GB. With the integration settings from the convergence check, device bypass in the fast decks, a write sample of one 100 MHz cycle and the faults on short benches, the CI runs of commits 5483657 and 75dc49c took 182.8 and 173.4 CPU-minutes and 48 and 45 minutes of wall time, with the extracted slice, its own configuration, the keeper contention rows and three faults added. With the read model (about 8.6 CPU-minutes over five corners), the logic bench, the OpenROAD flow (about 1.2) and the parity fault added, the CI runs of commits 19f7f97 and 0899340 took 152.5 and 129.1 CPU-minutes and 42 and 36 minutes of wall time. Their whole-macro runs had the same Newton iteration counts as the earlier runs and took less time, so the cost of an iteration varies from run to run on this machine.
+The first whole CI run took 66 minutes of wall time and 256 CPU-minutes, against 240 CPU-minutes planned. The five pattern_fast runs took 101 CPU-minutes, the five pattern_slow runs 70 and the ten access runs 48. Most of the remaining 37 CPU-minutes went to the 50 write samples, about 50 s each and mostly parsing. The Newton iteration counts stayed under the plan's 3,000 a cycle (about 1,100 a 10 ns cycle in pattern_fast), so the excess comes from the cost of each iteration. Only four runs share the 8 cores at a time, because a whole-macro run needs 4.3 GB. With the integration settings from the convergence check, device bypass in the fast decks, a write sample of one 100 MHz cycle and the faults on short benches, the CI runs of commits 5483657 and 75dc49c took 182.8 and 173.4 CPU-minutes and 48 and 45 minutes of wall time, with the extracted slice, its own configuration, the keeper contention rows and three faults added. With the read model (about 8.6 CPU-minutes over five corners), the logic bench, the OpenROAD flow (about 1.2) and the parity fault added, the CI runs of commits 19f7f97, 0899340 and 3214438 took 152.5, 129.1 and 141.3 CPU-minutes and 42, 36 and 39 minutes of wall time. Their whole-macro runs had the same Newton iteration counts as the earlier runs and took less time, so the cost of an iteration varies from run to run on this machine.
 
 Strong keeper that did nothing
 ------------------------------

@@ -86,7 +86,7 @@ The plan of the macro was reviewed before and during the first cut by reading an
      - medium
      - CI took 256 CPU-minutes, and the planned faults and model would have added about 90, far beyond 120 minutes on a 2-core machine.
      - Integration settings of each whole-macro deck from a convergence check, a write sample of one 100 MHz cycle at about 10 CPU-s, and faults on short benches (contention, write, lvs of the slice).
-     - CI prints its CPU and wall time and the ngspice minutes of every bench (scripts/runs.py). The CI runs of commits 5483657 and 75dc49c took 182.8 and 173.4 CPU-minutes, and those of 19f7f97 and 0899340, with the model, the logic bench and flow and the parity fault, 152.5 and 129.1.
+     - CI prints its CPU and wall time and the ngspice minutes of every bench (scripts/runs.py). The CI runs of commits 5483657 and 75dc49c took 182.8 and 173.4 CPU-minutes, and those of 19f7f97, 0899340 and 3214438, with the model, the logic bench and flow and the parity fault, 152.5, 129.1 and 141.3.
    * - R16
      - medium
      - In slow mode the write wordline rose 0.11 to 0.15 ns before the output latches closed.

@@ -26,7 +26,7 @@ Barreg is a 16-word by 16-bit register file macro for the integer core of a sky1
 
 ## Results
 
-Every figure below comes from the CI sign-off run of commit 0899340 (`.ci/run` in a fresh clone with nothing beside it), on signoff/barreg.toml and signoff/barreg_slice.toml, which both ended SIGNOFF PASS. The run of commit 19f7f97, whose later commits change only documents, gave the same figures to the last digit. Benches that hold the read slice simulate its extracted netlist (Magic, capacitance only) with every other block as its schematic with estimated wire loads, and the mapped logic from the PDK's cell netlists. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples. The rows marked as the project's own are in signoff/barreg.toml, not in the locked limits.
+Every figure below comes from the CI sign-off run of commit 3214438 (`.ci/run` in a fresh clone with nothing beside it), on signoff/barreg.toml and signoff/barreg_slice.toml, which both ended SIGNOFF PASS. The runs of commits 19f7f97 and 0899340 gave the same figures to the last digit. Benches that hold the read slice simulate its extracted netlist (Magic, capacitance only) with every other block as its schematic with estimated wire loads, and the mapped logic from the PDK's cell netlists. The same figures come from `make sim` on one bench and one corner. Worst means the worst corner of the row, or mean minus three sigma of 50 mismatch samples where the row has samples. The rows marked as the project's own are in signoff/barreg.toml, not in the locked limits.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -57,23 +57,23 @@ Every figure below comes from the CI sign-off run of commit 0899340 (`.ci/run` i
 
 The drawn slice has no DRC error in either deck and matches its schematic in LVS, and each planted fault fails its row: strong_keeper_size fails keeper_contention_hot, write_complement fails write_flip, parity_bit_dropped fails parity_flag_model (the flag row of the logic bench, since a parity tree short of a bit leaves every data bit right), and keeper_gate_net fails lvs. Read access at tt is 1.07 ns in fast mode and 1.14 ns in slow mode. The read model (barreg/model.py) agrees with its transistor reference to within 0.04 to 1.8% at the five corners, and that reference with the whole macro's access_fast to within 0.8%. The logic's setup slack is zero at both corners because the read address latches borrow time (up to 1.09 ns at the slow corner, within their limit), and its worst flip-flop or output path has 0.80 ns of slack. The only open item is the standby leakage stretch row, with three simulated attempts, in signoff/pending. The crossings of the corners (doc/crossings.rst), the setup and hold characterisation (doc/setup_hold.rst) and the model's sweep over supply and temperature (doc/datasheet.rst) were run outside CI.
 
-CI took 36 minutes of wall time and 129.1 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. The run of 19f7f97 took 42 minutes and 152.5 CPU-minutes for the same Newton iteration counts, so the cost of an iteration varies by about 20% from run to run on this machine. signoff ran four simulations at a time, because a whole-macro run holds 4.3 GB. The minutes of each part, from the ngspice times that `.ci/run` prints and, for the model and the flow, from their own logs, against the plan's CPU targets:
+CI took 39 minutes of wall time and 141.3 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. The runs of 19f7f97 and 0899340 took 152.5 and 129.1 CPU-minutes for the same Newton iteration counts, so the cost of an iteration varies by about 20% from run to run on this machine. signoff ran four simulations at a time, because a whole-macro run holds 4.3 GB. The minutes of each part, from the ngspice times that `.ci/run` prints and, for the model and the flow, from their own logs, against the plan's CPU targets:
 
 | Part | Runs | CPU-minutes | Target |
 |---|---|---|---|
-| pattern_fast, 5 corners | 5 | 39.1 | 65 |
-| pattern_slow, 5 corners | 5 | 28.1 | 45 |
-| access_fast and access_slow, 5 corners each | 10 | 29.1 | 45 |
-| write, 50 samples | 50 | 4.5 | 8 |
-| keeper contention, 150 samples | 150 | 4.5 | 6 |
-| hold_snm, droop and leakage | 252 | 6.2 | 6 |
-| faults: write_complement and strong_keeper_size (keeper_gate_net is an lvs run and parity_bit_dropped an Icarus run, of seconds each) | 100 | 6.0 | 12 |
+| pattern_fast, 5 corners | 5 | 43.1 | 65 |
+| pattern_slow, 5 corners | 5 | 30.2 | 45 |
+| access_fast and access_slow, 5 corners each | 10 | 33.3 | 45 |
+| write, 50 samples | 50 | 5.0 | 8 |
+| keeper contention, 150 samples | 150 | 4.4 | 6 |
+| hold_snm, droop and leakage | 252 | 6.6 | 6 |
+| faults: write_complement and strong_keeper_size (keeper_gate_net is an lvs run and parity_bit_dropped an Icarus run, of seconds each) | 100 | 6.3 | 12 |
 | slice_droop | 1 | 0.1 | 3 with drc, lvs and pex |
-| model, 5 corners (block decks and transistor reference, elapsed time of its ngspice runs) | 20 | 7.1 | 8 |
+| model, 5 corners (block decks and transistor reference, elapsed time of its ngspice runs) | 20 | 7.7 | 8 |
 | logic flow (the flow's own logs; the logic bench takes about a second) | 1 | 1.1 | 6 |
-| all ngspice runs that `.ci/run` times | 573 | 117.6 | |
+| all ngspice runs that `.ci/run` times | 573 | 129.2 | |
 
-The rest of the 129.1 CPU-minutes went to signoff itself, the logic and layout build, the flow's make and timing sessions and the project's tests. Each pattern_fast run took 7.5 to 8.6 minutes and 15,000 to 18,200 Newton iterations, each pattern_slow run 5.0 to 6.2 minutes and 8,400 to 10,200 iterations, and each access run 2.2 to 3.7 minutes.
+The rest of the 141.3 CPU-minutes went to signoff itself, the logic and layout build, the flow's make and timing sessions and the project's tests. Each pattern_fast run took 8.2 to 9.3 minutes and 15,000 to 18,200 Newton iterations, each pattern_slow run 5.2 to 6.8 minutes and 8,400 to 10,200 iterations, and each access run 2.3 to 4.6 minutes.
 
 ## Setting up
 
