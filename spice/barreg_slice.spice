@@ -16,14 +16,14 @@ xlbl_a lbl_a pre slow_n vdd vss barreg_localbl
 xlbl_b lbl_b pre slow_n vdd vss barreg_localbl
 
 * high-skew nand2, port a
-xna_p1 nand_a lbl_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ the rising output is the read edge, so three times the nmos
-xna_p2 nand_a lbl_a_far vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xna_p1
+xna_p1 nand_a lbl_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.464 as=0.464 pd=3.74 ps=3.74 $ the rising output is the read edge, so three times the nmos
+xna_p2 nand_a lbl_a_far vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.464 as=0.464 pd=3.74 ps=3.74 $ as xna_p1
 xna_n1 nand_a lbl_a na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.063 pd=1.42 ps=1.14 $ falls only in precharge, minimum
 xna_n2 na lbl_a_far vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.12 pd=1.14 ps=1.42 $ as xna_n1
 
 * high-skew nand2, port b
-xnb_p1 nand_b lbl_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xna_p1
-xnb_p2 nand_b lbl_b_far vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xna_p1
+xnb_p1 nand_b lbl_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.464 as=0.464 pd=3.74 ps=3.74 $ as xna_p1
+xnb_p2 nand_b lbl_b_far vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.464 as=0.464 pd=3.74 ps=3.74 $ as xna_p1
 xnb_n1 nand_b lbl_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.063 pd=1.42 ps=1.14 $ as xna_n1
 xnb_n2 nb lbl_b_far vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.12 pd=1.14 ps=1.42 $ as xna_n1
 .ends barreg_slice
