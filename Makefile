@@ -15,7 +15,7 @@ include mk/setup_hold.mk
 all: logic slice
 
 body:
-	python3 scripts/body.py spice/barreg_body.spice
+	python3 scripts/body.py
 
 stimulus:
 	python3 -m barreg.pattern

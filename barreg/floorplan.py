@@ -1,13 +1,99 @@
 WORDS, BITS = 16, 16
 FF_PER_UM = 0.2
 
-# drawn read slice (make slice prints its size); the schematic half-column is taken to match it
+# drawn pitches: make slice and make column print them
 COLUMN_UM = 10.6
 SLICE_UM = 27.255
+HALFCOL_UM = 27.255
+PERIPHERY_UM = 12.0
+
+# wire that no drawn block holds, in um
+ARRAY_CONTROL_STUB_UM = 50
+ENABLE_STUB_UM = 30
+WRITE_BIT_UM = 40
+ADDRESS_UM = 20
+OUTPUT_UM = 20
+LOGIC_CLOCK_UM = 60
+
+# bench drivers and loads
+INPUT_DRIVER = "sky130_fd_sc_hd__buf_2"
+CLOCK_DRIVER = "sky130_fd_sc_hd__clkbuf_4"
+OUTPUT_LOAD = "sky130_fd_sc_hd__inv_2"
+OUTPUT_LOAD_FF = 10
 
 
 def bus(name, width):
     return [f"{name}{bit}" for bit in range(width)]
+
+
+def driver_line(pin, source=None, node=None):
+    kind = "bench_clock" if pin == "clk" else "bench_input"
+    return f"xdrv_{pin} {source or pin + '_src'} {node or pin} vddb {kind}"
+
+
+def load_lines(pin, node=None):
+    return [f"xload_{pin} {node or pin} vddb bench_output"]
+
+
+def driver_subcircuits():
+    """The bench's drivers and loads, one subcircuit each, so that every deck uses the same cells."""
+    return [".subckt bench_input source pin vddb", f"x1 source 0 0 vddb vddb pin {INPUT_DRIVER}", ".ends bench_input", "",
+            ".subckt bench_clock source pin vddb", f"x1 source 0 0 vddb vddb pin {CLOCK_DRIVER}", ".ends bench_clock", "",
+            ".subckt bench_output pin vddb", f"x1 pin 0 0 vddb vddb load {OUTPUT_LOAD}", f"c1 pin 0 {OUTPUT_LOAD_FF}f",
+            ".ends bench_output"]
+
+
+def wire_ff(length_um):
+    return FF_PER_UM * length_um
+
+
+def wire_lengths(columns=range(BITS), outputs=()):
+    """Estimated wire of each shared and column net, in um, for a deck that holds the given columns.
+    The drawn leaves hold the wire that crosses them, so only the absent columns' share of the
+    rows, the periphery band between half-column and slice, and the stubs to the periphery are left."""
+    columns = list(columns)
+    absent = BITS - len(columns)
+    lengths = {}
+    if absent:
+        for line in bus("rwl_a", WORDS) + bus("rwl_b", WORDS) + bus("wwl", WORDS):
+            lengths[line] = absent * COLUMN_UM
+    for c in columns:
+        for net in ("wbl", "wblb", "lbla_far", "lblb_far"):
+            lengths[f"{net}{c}"] = PERIPHERY_UM
+    for net in ("pre", "slow_n"):
+        lengths[net] = absent * COLUMN_UM + ARRAY_CONTROL_STUB_UM
+    for net in ("gpre", "lat", "lat_n"):
+        lengths[net] = 2 * absent * COLUMN_UM + ARRAY_CONTROL_STUB_UM
+    for net in ("ren_a", "ren_b", "wen"):
+        lengths[net] = SLICE_UM + PERIPHERY_UM + HALFCOL_UM + ENABLE_STUB_UM
+    for c in columns:
+        lengths[f"wbit_q{c}"] = WRITE_BIT_UM
+    for net in bus("raddr_a_q", 4) + bus("raddr_b_q", 4) + bus("waddr_q", 4):
+        lengths[net] = ADDRESS_UM
+    for net in outputs:
+        lengths[net] = OUTPUT_UM
+    lengths["clk_l"] = LOGIC_CLOCK_UM
+    return lengths
+
+
+def wire_lines(lengths):
+    return [f"cw_{net} {net} vss {wire_ff(length):.3g}f" for net, length in lengths.items()]
+
+
+def column_wire_params():
+    """The same estimates as parameters, for the decks that hold one column at deck level."""
+    lengths = wire_lengths([0])
+    return {
+        "c_row": wire_ff(lengths["rwl_a0"]),
+        "c_row_whole": wire_ff(BITS * COLUMN_UM),
+        "c_band": wire_ff(PERIPHERY_UM),
+        "c_column": wire_ff(SLICE_UM + PERIPHERY_UM + HALFCOL_UM),
+        "c_array_control": wire_ff(lengths["pre"]),
+        "c_periphery_control": wire_ff(lengths["gpre"]),
+        "c_enable": wire_ff(lengths["ren_a"]),
+        "c_write_bit": wire_ff(WRITE_BIT_UM),
+        "c_output": wire_ff(OUTPUT_UM),
+    }
 
 
 def periphery_lines(read_bits):

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 DATA_BITS = 15
 WORDS = 16
 SAMPLE_LEAD = 50e-12
+HOLD_SWING = 0.1
 PLAN_HEADER = ["cycle", "port", "address", "data", "flag"]
 
 
@@ -193,6 +194,21 @@ def settle_time(pin_crossings, edge, sample):
     return latest
 
 
+def departure(times, values, start, end, swing):
+    """First time after start, up to end, at which the signal has moved by swing from its level at start."""
+    level = value_at(times, values, start)
+    index = bisect_right(times, start)
+    previous_time, previous = start, level
+    while index < len(times) and times[index] <= end:
+        value = values[index]
+        if abs(value - level) >= swing:
+            target = level + swing if value > level else level - swing
+            return previous_time + (target - previous) * (times[index] - previous_time) / (value - previous)
+        previous_time, previous = times[index], value
+        index += 1
+    return None
+
+
 def measure_reads(plan, wave, vdd, log=None):
     threshold = vdd / 2
     times = wave["time"]
@@ -204,6 +220,8 @@ def measure_reads(plan, wave, vdd, log=None):
 
     errors = flag_errors = 0
     access = perr = 0.0
+    hold = math.inf
+    planned = {(read.cycle, read.port) for read in plan.reads}
     for read in plan.reads:
         if read.cycle + 1 >= len(edges):
             errors += 1
@@ -227,11 +245,19 @@ def measure_reads(plan, wave, vdd, log=None):
         access = max(access, settle_time([transitions[pin] for pin in data_pins], edge, sample))
         perr = max(perr, settle_time([transitions[flag_pin]], edge, sample))
 
+        # output hold: the earliest move of any pin after the edge, where the pins still hold the last read
+        if (read.cycle - 1, read.port) in planned:
+            for pin in data_pins + [flag_pin]:
+                moved = departure(times, wave[pin], edge, sample, HOLD_SWING * vdd)
+                if moved is not None:
+                    hold = min(hold, moved - edge)
+
     return {
         "errors": errors,
         "flag_errors": flag_errors,
         "access_ns": math.nan if errors else access * 1e9,
         "perr_ns": math.nan if errors or flag_errors else perr * 1e9,
+        "output_hold_ns": math.nan if errors or not math.isfinite(hold) else hold * 1e9,
     }
 
 
@@ -303,6 +329,7 @@ def run_read(arguments):
     print(f"flag_errors = {figures['flag_errors']}")
     print(f"access_ns = {figures['access_ns']:.4f}")
     print(f"perr_ns = {figures['perr_ns']:.4f}")
+    print(f"output_hold_ns = {figures['output_hold_ns']:.4f}")
 
 
 def run_snm(arguments):

@@ -1,6 +1,7 @@
 barreg slow-mode worst-case reads
 .include ../spice/barreg_cells.spice
 .include ../spice/barreg_body.spice
+.include barreg_wires.spice
 .include harness.spice
 .include stimulus/access_slow.spice
 

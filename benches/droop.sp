@@ -8,6 +8,8 @@ barreg slow-mode local bitline droop over a 500 ns evaluate phase
 .include ../spice/barreg_wdriver.spice
 .include ../spice/barreg_decoder.spice
 .include ../spice/barreg_timing.spice
+.include column_wires.spice
+.include drivers.spice
 .csparam vtop={vdd}
 
 * supplies, the bench drivers on their own source
@@ -17,36 +19,36 @@ vbench vddb 0 {vdd}
 
 * 1 MHz clock, high from 10 ns to 510 ns
 v_clk clk_src 0 pwl(0 0 10n 0 10.1n {vdd} 510n {vdd} 510.1n 0)
-xdrv_clk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
+xdrv_clk clk_src clk vddb bench_clock
 
 * slow mode, no write
 v_mode mode_src 0 pwl(0 {vdd})
-xdrv_mode mode_src 0 0 vddb vddb mode sky130_fd_sc_hd__buf_2
+xdrv_mode mode_src mode vddb bench_input
 v_we we_src 0 pwl(0 0)
-xdrv_we we_src 0 0 vddb vddb we_q sky130_fd_sc_hd__buf_2
+xdrv_we we_src we_q vddb bench_input
 
 * The buffer output stands in for the data register, so it toggles just after the rising edge
 * and the write bitlines switch beside the held line while it is evaluated.
 v_wdata wdata_src 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0)
-xdrv_wdata wdata_src 0 0 vddb vddb wbit sky130_fd_sc_hd__buf_2
+xdrv_wdata wdata_src wbit vddb bench_input
 
 * port a reads word 3, which holds 0, and port b reads word 2, which holds 1
 v_raddr_a0 raddr_a0_src 0 pwl(0 {vdd})
-xdrv_raddr_a0 raddr_a0_src 0 0 vddb vddb raddr_a0 sky130_fd_sc_hd__buf_2
+xdrv_raddr_a0 raddr_a0_src raddr_a0 vddb bench_input
 v_raddr_a1 raddr_a1_src 0 pwl(0 {vdd})
-xdrv_raddr_a1 raddr_a1_src 0 0 vddb vddb raddr_a1 sky130_fd_sc_hd__buf_2
+xdrv_raddr_a1 raddr_a1_src raddr_a1 vddb bench_input
 v_raddr_a2 raddr_a2_src 0 pwl(0 0)
-xdrv_raddr_a2 raddr_a2_src 0 0 vddb vddb raddr_a2 sky130_fd_sc_hd__buf_2
+xdrv_raddr_a2 raddr_a2_src raddr_a2 vddb bench_input
 v_raddr_a3 raddr_a3_src 0 pwl(0 0)
-xdrv_raddr_a3 raddr_a3_src 0 0 vddb vddb raddr_a3 sky130_fd_sc_hd__buf_2
+xdrv_raddr_a3 raddr_a3_src raddr_a3 vddb bench_input
 v_raddr_b0 raddr_b0_src 0 pwl(0 0)
-xdrv_raddr_b0 raddr_b0_src 0 0 vddb vddb raddr_b0 sky130_fd_sc_hd__buf_2
+xdrv_raddr_b0 raddr_b0_src raddr_b0 vddb bench_input
 v_raddr_b1 raddr_b1_src 0 pwl(0 {vdd})
-xdrv_raddr_b1 raddr_b1_src 0 0 vddb vddb raddr_b1 sky130_fd_sc_hd__buf_2
+xdrv_raddr_b1 raddr_b1_src raddr_b1 vddb bench_input
 v_raddr_b2 raddr_b2_src 0 pwl(0 0)
-xdrv_raddr_b2 raddr_b2_src 0 0 vddb vddb raddr_b2 sky130_fd_sc_hd__buf_2
+xdrv_raddr_b2 raddr_b2_src raddr_b2 vddb bench_input
 v_raddr_b3 raddr_b3_src 0 pwl(0 0)
-xdrv_raddr_b3 raddr_b3_src 0 0 vddb vddb raddr_b3 sky130_fd_sc_hd__buf_2
+xdrv_raddr_b3 raddr_b3_src raddr_b3 vddb bench_input
 
 * timing and read decoders
 xtiming clk mode we_q clk_l ren_a ren_b pre lat lat_n gpre wen slow_n vdd vss barreg_timing
@@ -64,54 +66,52 @@ xwdrv wbit wbl wblb vdd vss barreg_wdriver
 
 * wire loads as in the macro, the slice rows with the other 15 columns' share, and none inside the slice,
 * whose extracted netlist holds its own
-cw_rwl_a0 rwl_a0 vss 31.8f
-cw_rwl_a1 rwl_a1 vss 31.8f
-cw_rwl_a2 rwl_a2 vss 31.8f
-cw_rwl_a3 rwl_a3 vss 31.8f
-cw_rwl_a4 rwl_a4 vss 31.8f
-cw_rwl_a5 rwl_a5 vss 31.8f
-cw_rwl_a6 rwl_a6 vss 31.8f
-cw_rwl_a7 rwl_a7 vss 31.8f
-cw_rwl_a8 rwl_a8 vss 33.9f
-cw_rwl_a9 rwl_a9 vss 33.9f
-cw_rwl_a10 rwl_a10 vss 33.9f
-cw_rwl_a11 rwl_a11 vss 33.9f
-cw_rwl_a12 rwl_a12 vss 33.9f
-cw_rwl_a13 rwl_a13 vss 33.9f
-cw_rwl_a14 rwl_a14 vss 33.9f
-cw_rwl_a15 rwl_a15 vss 33.9f
-cw_rwl_b0 rwl_b0 vss 31.8f
-cw_rwl_b1 rwl_b1 vss 31.8f
-cw_rwl_b2 rwl_b2 vss 31.8f
-cw_rwl_b3 rwl_b3 vss 31.8f
-cw_rwl_b4 rwl_b4 vss 31.8f
-cw_rwl_b5 rwl_b5 vss 31.8f
-cw_rwl_b6 rwl_b6 vss 31.8f
-cw_rwl_b7 rwl_b7 vss 31.8f
-cw_rwl_b8 rwl_b8 vss 33.9f
-cw_rwl_b9 rwl_b9 vss 33.9f
-cw_rwl_b10 rwl_b10 vss 33.9f
-cw_rwl_b11 rwl_b11 vss 33.9f
-cw_rwl_b12 rwl_b12 vss 33.9f
-cw_rwl_b13 rwl_b13 vss 33.9f
-cw_rwl_b14 rwl_b14 vss 33.9f
-cw_rwl_b15 rwl_b15 vss 33.9f
-cw_wbl wbl vss 5.45f
-cw_wblb wblb vss 5.45f
-cw_lbla_far lbla_far vss 5.45f
-cw_lblb_far lblb_far vss 5.45f
-cw_gbla gbla vss 5.45f
-cw_gblb gblb vss 5.45f
-cw_pre pre vss 43.9f
-cw_slow_n slow_n vss 43.9f
-cw_gpre gpre vss 77.8f
-cw_lat lat vss 77.8f
-cw_lat_n lat_n vss 77.8f
-cw_ren_a ren_a vss 16.9f
-cw_ren_b ren_b vss 16.9f
-cw_wbit wbit vss 8f
-cw_rdata_a rdata_a vss 4f
-cw_rdata_b rdata_b vss 4f
+cw_rwl_a0 rwl_a0 vss {c_row}
+cw_rwl_a1 rwl_a1 vss {c_row}
+cw_rwl_a2 rwl_a2 vss {c_row}
+cw_rwl_a3 rwl_a3 vss {c_row}
+cw_rwl_a4 rwl_a4 vss {c_row}
+cw_rwl_a5 rwl_a5 vss {c_row}
+cw_rwl_a6 rwl_a6 vss {c_row}
+cw_rwl_a7 rwl_a7 vss {c_row}
+cw_rwl_a8 rwl_a8 vss {c_row}
+cw_rwl_a9 rwl_a9 vss {c_row}
+cw_rwl_a10 rwl_a10 vss {c_row}
+cw_rwl_a11 rwl_a11 vss {c_row}
+cw_rwl_a12 rwl_a12 vss {c_row}
+cw_rwl_a13 rwl_a13 vss {c_row}
+cw_rwl_a14 rwl_a14 vss {c_row}
+cw_rwl_a15 rwl_a15 vss {c_row}
+cw_rwl_b0 rwl_b0 vss {c_row}
+cw_rwl_b1 rwl_b1 vss {c_row}
+cw_rwl_b2 rwl_b2 vss {c_row}
+cw_rwl_b3 rwl_b3 vss {c_row}
+cw_rwl_b4 rwl_b4 vss {c_row}
+cw_rwl_b5 rwl_b5 vss {c_row}
+cw_rwl_b6 rwl_b6 vss {c_row}
+cw_rwl_b7 rwl_b7 vss {c_row}
+cw_rwl_b8 rwl_b8 vss {c_row}
+cw_rwl_b9 rwl_b9 vss {c_row}
+cw_rwl_b10 rwl_b10 vss {c_row}
+cw_rwl_b11 rwl_b11 vss {c_row}
+cw_rwl_b12 rwl_b12 vss {c_row}
+cw_rwl_b13 rwl_b13 vss {c_row}
+cw_rwl_b14 rwl_b14 vss {c_row}
+cw_rwl_b15 rwl_b15 vss {c_row}
+cw_wbl wbl vss {c_band}
+cw_wblb wblb vss {c_band}
+cw_lbla_far lbla_far vss {c_band}
+cw_lblb_far lblb_far vss {c_band}
+cw_pre pre vss {c_array_control}
+cw_slow_n slow_n vss {c_array_control}
+cw_gpre gpre vss {c_periphery_control}
+cw_lat lat vss {c_periphery_control}
+cw_lat_n lat_n vss {c_periphery_control}
+cw_ren_a ren_a vss {c_enable}
+cw_ren_b ren_b vss {c_enable}
+cw_wbit wbit vss {c_write_bit}
+cw_rdata_a rdata_a vss {c_output}
+cw_rdata_b rdata_b vss {c_output}
 
 * word 3 holds 0, every other cell of the column holds 1
 .ic v(xslice.xcell0.q)={vdd} v(xslice.xcell0.qb)=0

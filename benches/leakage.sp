@@ -1,6 +1,7 @@
 barreg standby leakage
 .include ../spice/barreg_cells.spice
 .include ../spice/barreg_body.spice
+.include barreg_wires.spice
 .include harness.spice
 .include stimulus/leakage.spice
 

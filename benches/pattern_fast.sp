@@ -1,6 +1,7 @@
 barreg fast-mode checkerboard pattern
 .include ../spice/barreg_cells.spice
 .include ../spice/barreg_body.spice
+.include barreg_wires.spice
 .include harness.spice
 .include stimulus/pattern_fast.spice
 

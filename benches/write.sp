@@ -3,6 +3,8 @@ barreg write of one cell at the fast-mode write pulse
 .include ../spice/barreg_wdriver.spice
 .include ../spice/barreg_decoder.spice
 .include ../spice/barreg_timing.spice
+.include column_wires.spice
+.include drivers.spice
 .param tstop=10.5n
 .csparam vtop={vdd}
 .csparam t_end={tstop-10p}
@@ -14,28 +16,28 @@ vbench vddb 0 {vdd}
 
 * 100 MHz clock, the write pulse follows the falling edge at 5.5 ns
 v_clk clk_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 5.5n {vdd} 5.6n 0 10.5n 0)
-xdrv_clk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
+xdrv_clk clk_src clk vddb bench_clock
 
 * fast mode, write enabled
 v_mode mode_src 0 pwl(0 0)
-xdrv_mode mode_src 0 0 vddb vddb mode sky130_fd_sc_hd__buf_2
+xdrv_mode mode_src mode vddb bench_input
 v_we we_src 0 pwl(0 {vdd})
-xdrv_we we_src 0 0 vddb vddb we_q sky130_fd_sc_hd__buf_2
+xdrv_we we_src we_q vddb bench_input
 
 * write address, word 5
 v_waddr0 waddr0_src 0 pwl(0 {vdd})
-xdrv_waddr0 waddr0_src 0 0 vddb vddb waddr0 sky130_fd_sc_hd__buf_2
+xdrv_waddr0 waddr0_src waddr0 vddb bench_input
 v_waddr1 waddr1_src 0 pwl(0 0)
-xdrv_waddr1 waddr1_src 0 0 vddb vddb waddr1 sky130_fd_sc_hd__buf_2
+xdrv_waddr1 waddr1_src waddr1 vddb bench_input
 v_waddr2 waddr2_src 0 pwl(0 {vdd})
-xdrv_waddr2 waddr2_src 0 0 vddb vddb waddr2 sky130_fd_sc_hd__buf_2
+xdrv_waddr2 waddr2_src waddr2 vddb bench_input
 v_waddr3 waddr3_src 0 pwl(0 0)
-xdrv_waddr3 waddr3_src 0 0 vddb vddb waddr3 sky130_fd_sc_hd__buf_2
+xdrv_waddr3 waddr3_src waddr3 vddb bench_input
 
 * data 1
 v_wdata wdata_src 0 pwl(0 {vdd})
-xdrv_wdata0 wdata_src 0 0 vddb vddb wbit0 sky130_fd_sc_hd__buf_2
-xdrv_wdata1 wdata_src 0 0 vddb vddb wbit1 sky130_fd_sc_hd__buf_2
+xdrv_wdata0 wdata_src wbit0 vddb bench_input
+xdrv_wdata1 wdata_src wbit1 vddb bench_input
 
 * timing and write decoder
 xtiming clk mode we_q clk_l ren_a ren_b pre lat lat_n gpre wen slow_n vdd vss barreg_timing
@@ -81,29 +83,29 @@ xrow15 wwl5 wbl1 wblb1 vss vss vdd vdd vdd vss barreg_bitcell
 xwdrv1 wbit1 wbl1 wblb1 vdd vss barreg_wdriver
 
 * wire loads as in the macro, with the part that the drawn slice holds added back for the bare cells
-cw_wwl0 wwl0 vss 33.9f
-cw_wwl1 wwl1 vss 33.9f
-cw_wwl2 wwl2 vss 33.9f
-cw_wwl3 wwl3 vss 33.9f
-cw_wwl4 wwl4 vss 33.9f
-cw_wwl5 wwl5 vss 33.9f
-cw_wwl6 wwl6 vss 33.9f
-cw_wwl7 wwl7 vss 33.9f
-cw_wwl8 wwl8 vss 33.9f
-cw_wwl9 wwl9 vss 33.9f
-cw_wwl10 wwl10 vss 33.9f
-cw_wwl11 wwl11 vss 33.9f
-cw_wwl12 wwl12 vss 33.9f
-cw_wwl13 wwl13 vss 33.9f
-cw_wwl14 wwl14 vss 33.9f
-cw_wwl15 wwl15 vss 33.9f
-cw_wbl0 wbl0 vss 10.9f
-cw_wblb0 wblb0 vss 10.9f
-cw_wbit0 wbit0 vss 8f
-cw_wbl1 wbl1 vss 10.9f
-cw_wblb1 wblb1 vss 10.9f
-cw_wbit1 wbit1 vss 8f
-cw_wen wen vss 16.9f
+cw_wwl0 wwl0 vss {c_row_whole}
+cw_wwl1 wwl1 vss {c_row_whole}
+cw_wwl2 wwl2 vss {c_row_whole}
+cw_wwl3 wwl3 vss {c_row_whole}
+cw_wwl4 wwl4 vss {c_row_whole}
+cw_wwl5 wwl5 vss {c_row_whole}
+cw_wwl6 wwl6 vss {c_row_whole}
+cw_wwl7 wwl7 vss {c_row_whole}
+cw_wwl8 wwl8 vss {c_row_whole}
+cw_wwl9 wwl9 vss {c_row_whole}
+cw_wwl10 wwl10 vss {c_row_whole}
+cw_wwl11 wwl11 vss {c_row_whole}
+cw_wwl12 wwl12 vss {c_row_whole}
+cw_wwl13 wwl13 vss {c_row_whole}
+cw_wwl14 wwl14 vss {c_row_whole}
+cw_wwl15 wwl15 vss {c_row_whole}
+cw_wbl0 wbl0 vss {c_column}
+cw_wblb0 wblb0 vss {c_column}
+cw_wbit0 wbit0 vss {c_write_bit}
+cw_wbl1 wbl1 vss {c_column}
+cw_wblb1 wblb1 vss {c_column}
+cw_wbit1 wbit1 vss {c_write_bit}
+cw_wen wen vss {c_enable}
 
 * Only the write of 1 is simulated. Both directions were run with 10 samples at ss and at fs, and
 * the write of 1 was the slower in every sample (0.184 to 0.219 ns against 0.123 to 0.166 ns at ss).

@@ -58,27 +58,15 @@ def gate_loads(lines):
         lines.append(f"xg{kind[0]}_{net} {rail} {net} {rail} {rail} {fet(kind, width)} m={count}")
 
 
-def wire(lines, nodes, length_um):
-    for node in nodes:
-        lines.append(f"cw_{node} {node} vss {body.FF_PER_UM * length_um:.3g}f")
-
-
 def circuit_text():
     lines = [f"* {BANNER}", "* Barreg reduced to columns 0 and 15 for the setup and hold benches", ""]
 
-    lines += ["* supplies, the bench drivers on their own source", "vmacro vdd 0 {vdd}", "vgnd vss 0 0",
-              "vbench vddb 0 {vdd}", ""]
-
-    lines += ["* input drivers"]
-    for pin in PINS:
-        cell = "clkbuf_4" if pin == "clk" else "buf_2"
-        lines.append(f"xdrv_{pin} {pin}_src 0 0 vddb vddb {pin} sky130_fd_sc_hd__{cell}")
-    lines.append("")
-
+    lines += [".include ../drivers.spice", "", "* supplies, the bench drivers on their own source", "vmacro vdd 0 {vdd}",
+              "vgnd vss 0 0", "vbench vddb 0 {vdd}", ""]
+    lines += ["* input drivers", *[body.driver_line(pin) for pin in PINS], ""]
     lines += ["* output loads"]
     for pin in OUTPUTS:
-        lines.append(f"xload_{pin} {pin} 0 0 vddb vddb {pin}_load sky130_fd_sc_hd__inv_2")
-        lines.append(f"cload_{pin} {pin} 0 10f")
+        lines += body.load_lines(pin)
     lines.append("")
 
     # the checkers see the other 14 columns as constant zeros
@@ -89,20 +77,9 @@ def circuit_text():
         lines += body.column_lines(c, {port: latch_output(port, c) for port in "ab"})
 
     lines += ["* The 14 columns left out load the shared nets with the wire that scripts/body.py gives them and with",
-              "* their gates, one device a net with m set to the count. The slice rows carry the wire of the 14 slices",
-              "* left out, since each drawn slice brings only its own.",
-              f"* wire loads at {body.FF_PER_UM} fF/um, {body.COLUMN_UM} um columns and {body.SLICE_UM} um half-columns"]
-    missing = BITS - len(COLUMNS)
-    wire(lines, [f"rwl_{port}{word}" for port in "ab" for word in range(8)] + bus("wwl", 8), missing * body.COLUMN_UM)
-    wire(lines, [f"rwl_{port}{word}" for port in "ab" for word in range(8, 16)] + bus("wwl", 16)[8:], BITS * body.COLUMN_UM)
-    wire(lines, [f"{net}{c}" for c in COLUMNS for net in ("wbl", "wblb", "lbla_far", "lblb_far", "gbla", "gblb")], body.SLICE_UM)
-    wire(lines, ["pre", "slow_n"], BITS * body.COLUMN_UM + 50)
-    wire(lines, ["gpre", "lat", "lat_n"], 2 * BITS * body.COLUMN_UM + 50)
-    wire(lines, ["ren_a", "ren_b", "wen"], 2 * body.SLICE_UM + 30)
-    wire(lines, bus("wbit_q", BITS), 40)
-    wire(lines, bus("raddr_a_q", 4) + bus("raddr_b_q", 4) + bus("waddr_q", 4), 20)
-    wire(lines, [latch_output(port, c) for port in "ab" for c in COLUMNS], 20)
-    wire(lines, ["clk_l"], 60)
+              "* their gates, one device a net with m set to the count."]
+    outputs = [latch_output(port, c) for port in "ab" for c in COLUMNS]
+    lines += body.wire_lines(body.wire_lengths(COLUMNS, outputs))
     lines += ["", "* gate loads of the 14 columns left out"]
     gate_loads(lines)
     lines += ["", "* timing chains at rest with clk low, so no write pulse can start before the first edge",

@@ -9,6 +9,6 @@ xpre gbl gpre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xkeep gbl sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, an eighth of the pull-down
 
 * sense inverter, high skew
-xsp sense gbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.464 as=0.464 pd=3.74 ps=3.74 $ the rising output is the read edge
+xsp sense gbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.587 as=0.587 pd=4.58 ps=4.58 $ the rising output is the read edge
 xsn sense gbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ falls only in precharge, minimum
 .ends barreg_globalbl

@@ -16,6 +16,6 @@ xfn2 m lat_n f2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.063 pd=1.
 xfn1 f2 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.12 pd=1.14 ps=1.42 $ as xfp1
 
 * output buffer
-xop q mb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives about 25 fF of pin, load and checker input
+xop q mb vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.18 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ drives about 25 fF of pin, load and checker input
 xon q mb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos, balanced edges
 .ends barreg_outlatch

@@ -4,7 +4,7 @@
 * clock input
 xck0_p ck_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one load on the pin
 xck0_n ck_n clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xck1_p ck ck_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ merge gate, replica chain and mode latch
+xck1_p ck ck_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.18 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ merge gate, replica chain and mode latch
 xck1_n ck ck_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckl_p clk_l ck_n vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 29 register and latch clock pins of the logic
 xckl_n clk_l ck_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -53,24 +53,32 @@ xm_pd my dly vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.18 ad=1.087 as=0.562 pd=
 xm_pm eval_n ms my vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.18 ad=0.562 as=1.087 pd=7.8 ps=8.08
 
 * row-gate enables, one branch a port
-xraa1_p rea1 eval_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.458 as=0.458 pd=3.74 ps=3.74 $ taper of about four
+xraa1_p rea1 eval_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ taper of about four
 xraa1_n rea1 eval_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xraa2_p rea2 rea1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xraa2_n rea2 rea1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xraa3_p ren_a rea2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.18 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 16 row gates and 48 um of decoder column
+xraa3_p ren_a rea2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 16 row gates and 48 um of decoder column
 xraa3_n ren_a rea2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrab1_p reb1 eval_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.458 as=0.458 pd=3.74 ps=3.74
+xrab1_p reb1 eval_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xrab1_n reb1 eval_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xrab2_p reb2 reb1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrab2_n reb2 reb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrab3_p ren_b reb2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.18 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrab3_p ren_b reb2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrab3_n ren_b reb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* local precharge
+* local precharge, off from the start of eval until the row-gate enable has fallen
+* the late copy of ren_a keeps pre high until the read wordlines are down, so no stack that
+* read a 1 fights the precharge at the end of eval
+xpl1_p pl1 ren_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.18 ad=0.151 as=0.151 pd=1.62 ps=1.62
+xpl1_n pl1 ren_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpl2_p pl2 pl1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xpl2_n pl2 pl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpr1_p pr1 eval_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.458 as=0.458 pd=3.74 ps=3.74
 xpr1_n pr1 eval_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpr2_p pr2 pr1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpr2_n pr2 pr1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr2_p1 pr2_m pr1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=0.75 pd=10.58 ps=5.3 $ nor2 of eval and the late enable, series pull-up
+xpr2_p2 pr2 pl2 pr2_m vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=1.45 pd=5.3 ps=10.58
+xpr2_n1 pr2 pr1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the precharge off at the start of eval, as fast as before
+xpr2_n2 pr2 pl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr3_p pre pr2 vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.18 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ 64 precharge gates and 160 um of wire, about 170 fF
 xpr3_n pre pr2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 

@@ -82,6 +82,7 @@ def test_deck_follows_the_slow_deck():
     for line in slow[1:]:
         line = line.replace(".include ../spice/", ".include ../../spice/")
         line = line.replace(".include harness.spice", ".include ../harness.spice")
+        line = line.replace(".include barreg_wires.spice", ".include ../barreg_wires.spice")
         line = line.replace("stimulus/pattern_slow.spice", f"stimulus/{NAME}.spice")
         line = line.replace("wrdata pattern_slow.dat", f"wrdata {NAME}.dat")
         expected.append(line)

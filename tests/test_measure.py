@@ -174,6 +174,43 @@ def test_listing_names_wrong_read(tmp_path):
     assert "cycle 1 port b word 4: read 0x0001" in done.stderr
 
 
+# output hold
+
+def test_output_hold_is_the_first_move_after_the_edge(tmp_path):
+    found = figures(read(tmp_path, base_signals()))
+    # rdata_b0 swaps at 0.6 ns with a 0.2 ns ramp, so it has moved by 10% of the supply 0.08 ns earlier
+    assert found["output_hold_ns"] == pytest.approx(0.52, abs=1e-4)
+
+
+def test_output_hold_sees_a_dip_on_a_held_pin(tmp_path):
+    signals = base_signals()
+    # rdata_a0 holds 1 from cycle 0 and dips by 30% from 0.2 to 0.4 ns after the edge
+    signals["rdata_a0"] = [(0.0, 0.0), (3.15, 0.0), (3.35, VDD), (12.25, VDD), (12.35, 0.7 * VDD), (12.45, VDD),
+                           (14.45, VDD), (14.65, 0.0)]
+    found = figures(read(tmp_path, signals))
+    assert found["errors"] == 0
+    assert found["output_hold_ns"] == pytest.approx(0.2 + 0.1 / 3, abs=1e-4)
+
+
+def test_output_hold_takes_the_earlier_port_in_both_orders(tmp_path):
+    early, late = 12.05 + 0.3, 12.05 + 0.45
+    for a_glitch, b_glitch in ((early, late), (late, early)):
+        signals = base_signals()
+        signals["rdata_a14"] = [(0.0, 0.0), (a_glitch, 0.0), (a_glitch + 0.1, 0.5 * VDD), (a_glitch + 0.2, 0.0),
+                                (12.85, 0.0), (13.05, VDD)]
+        signals["rdata_b14"] = [(0.0, 0.0), (b_glitch, 0.0), (b_glitch + 0.1, 0.5 * VDD), (b_glitch + 0.2, 0.0),
+                                (13.95, 0.0), (14.15, VDD)]
+        found = figures(read(tmp_path, signals))
+        assert found["output_hold_ns"] == pytest.approx(0.3 + 0.02, abs=1e-4)
+
+
+def test_output_hold_skips_the_first_cycle(tmp_path):
+    signals = base_signals()
+    # a move 0.1 ns after the first edge has no earlier read to hold
+    signals["rdata_a14"] = [(0.0, 0.0), (2.15, 0.0), (2.25, 0.5 * VDD), (2.35, 0.0), (12.85, 0.0), (13.05, VDD)]
+    assert figures(read(tmp_path, signals))["output_hold_ns"] == pytest.approx(0.52, abs=1e-4)
+
+
 # read inputs that must fail
 
 def fails(done, words):
