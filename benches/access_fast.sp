@@ -9,7 +9,7 @@ barreg fast-mode worst-case reads
 + v(rdata_a8) v(rdata_a9) v(rdata_a10) v(rdata_a11) v(rdata_a12) v(rdata_a13) v(rdata_a14) v(perr_a)
 + v(rdata_b0) v(rdata_b1) v(rdata_b2) v(rdata_b3) v(rdata_b4) v(rdata_b5) v(rdata_b6) v(rdata_b7) v(rdata_b8)
 + v(rdata_b9) v(rdata_b10) v(rdata_b11) v(rdata_b12) v(rdata_b13) v(rdata_b14) v(perr_b) i(vmacro) v(ren_a)
-+ v(rwl_a7) v(rwl_b7) v(wwl7) v(lat) v(pre)
++ v(rwl_a7) v(rwl_b7) v(wwl7) v(lat) v(pre) v(clk_l)
 * the operating point of the whole macro takes minutes, so the run starts from the preloads
 * trtol sets the accuracy of the read timing, the maximum step hardly at all
 * bypass skips the evaluation of devices whose terminals have not moved, with the same figures
@@ -22,13 +22,15 @@ barreg fast-mode worst-case reads
 
 .control
 run
+meas tran logic_clock trig v(clk) val=$&half rise=1 td=$&cycle1 targ v(clk_l) val=$&half rise=1 td=$&cycle1
 meas tran row_gate trig v(clk) val=$&half rise=1 td=$&cycle1 targ v(ren_a) val=$&half rise=1 td=$&cycle1
 meas tran wordline trig v(ren_a) val=$&half rise=1 td=$&cycle1 targ v(rwl_a7) val=$&half rise=1 td=$&cycle1
 meas tran eval_end trig v(ren_a) val=$&half fall=1 td=$&cycle1 targ v(clk) val=$&half fall=1 td=$&cycle1
+let stage_logic_clock_ns = logic_clock * 1e9
 let stage_row_gate_ns = row_gate * 1e9
 let stage_wordline_ns = wordline * 1e9
 let eval_end_margin_ns = eval_end * 1e9
-print stage_row_gate_ns stage_wordline_ns eval_end_margin_ns
+print stage_logic_clock_ns stage_row_gate_ns stage_wordline_ns eval_end_margin_ns
 
 * write wordline of word 7 against the read of word 7 and the closing latches, same cycle
 meas tran rwl_a_down when v(rwl_a7)=$&half fall=1 td=$&cycle1

@@ -1,5 +1,5 @@
 .PHONY: flow
 
-# the flow's work stays in build/flow
-flow:
-	python3 scripts/logic_flow.py --work build/flow
+# the flow's work stays in build/flow, where the routed netlist of the benches comes from
+flow: $(LOGIC_ROUTED)
+	@cat build/logic_flow.log

@@ -33,9 +33,22 @@ build/barreg_logic.json: $(LOGIC_SOURCES) mk/logic.mk
 	env -u TMPDIR yosys -q -l build/barreg_logic.yosys.log -p '$(strip $(subst $(newline), ,$(LOGIC_YOSYS)))'
 	mv build/barreg_logic.json.part $@
 
-build/barreg_logic.spice: build/barreg_logic.json scripts/logic_spice.py
+# the transistor benches simulate the logic as the stock flow routes it, clock tree included
+LOGIC_ROUTED = build/flow/results/sky130hd/barreg_logic/base/6_final.v
+
+$(LOGIC_ROUTED): $(LOGIC_SOURCES) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/timing.tcl scripts/logic_flow.py
+	@mkdir -p build
+	python3 scripts/logic_flow.py --work build/flow >build/logic_flow.log 2>&1 || { tail -20 build/logic_flow.log >&2; exit 1; }
+	@test -s $@ || { echo "logic: the flow wrote no $@" >&2; exit 1; }
+
+build/barreg_logic_routed.json: $(LOGIC_ROUTED)
+	yosys -q -p 'read_liberty -lib $(LOGIC_LIBERTY); read_verilog $<; hierarchy -check -top barreg_logic; write_json $@.part'
+	mv $@.part $@
+
+build/barreg_logic.spice: build/barreg_logic_routed.json build/barreg_logic.json scripts/logic_spice.py
 	@test -f "$(LOGIC_KIT_SPICE)" || { echo "logic: missing $(LOGIC_KIT_SPICE)" >&2; exit 1; }
-	python3 scripts/logic_spice.py build/barreg_logic.json --top barreg_logic --kit $(LOGIC_KIT_SPICE) -o $@
+	python3 scripts/logic_spice.py build/barreg_logic_routed.json --top barreg_logic --kit $(LOGIC_KIT_SPICE) \
+		--port-order build/barreg_logic.json -o $@
 
 define newline
 

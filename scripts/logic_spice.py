@@ -77,8 +77,9 @@ def pin_directions(modules, cell_name, cell):
 
 
 class Writer:
-    def __init__(self, modules, module, kit_pins):
+    def __init__(self, modules, module, kit_pins, port_order=None):
         self.modules = modules
+        self.port_order = port_order
         self.module = module
         self.kit_pins = kit_pins
         self.names = {}
@@ -110,8 +111,15 @@ class Writer:
         self.instances.append((f"X{self.count}", nodes, cell_type))
 
     def ports(self):
+        ports = self.module["ports"]
+        names = list(ports)
+        if self.port_order is not None:
+            if sorted(self.port_order) != sorted(names):
+                raise NetlistError("the ports differ from those of the netlist that sets their order")
+            names = self.port_order
         order = []
-        for name, port in self.module["ports"].items():
+        for name in names:
+            port = ports[name]
             direction = port.get("direction")
             if direction not in ("input", "output"):
                 raise NetlistError(f"port {name} has unsupported direction {direction}")
@@ -234,12 +242,15 @@ def main():
     parser.add_argument("--kit", required=True, help="kit cell SPICE (sky130_fd_sc_hd.spice)")
     parser.add_argument("--top", required=True)
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--port-order", metavar="JSON",
+                        help="Yosys JSON whose top module sets the port order, since the routed netlist reorders them")
     args = parser.parse_args()
 
     try:
         kit_pins = read_kit_pins(args.kit)
         modules, module = load_module(args.json, args.top)
-        text = Writer(modules, module, kit_pins).write(args.top, "scripts/logic_spice.py", Path(args.json).name)
+        order = list(load_module(args.port_order, args.top)[1]["ports"]) if args.port_order else None
+        text = Writer(modules, module, kit_pins, order).write(args.top, "scripts/logic_spice.py", Path(args.json).name)
     except NetlistError as error:
         sys.exit(f"logic_spice: {error}")
     except (KeyError, TypeError, AttributeError) as error:

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -99,6 +100,18 @@ def test_netlist_cells(netlist):
         assert all(re.fullmatch(r"[A-Za-z0-9_]+", node) for node in fields[1:-1]), fields
 
 
+def test_benches_simulate_the_routed_netlist(netlist):
+    routed = ROOT / "build" / "flow" / "results" / "sky130hd" / "barreg_logic" / "base" / "6_final.v"
+    assert routed.is_file(), "the flow's routed netlist is missing"
+    placed = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", routed.read_text(), re.M)
+    physical = ("tapvpwrvgnd", "fill", "decap")
+    expected = sorted(cell for cell in placed if not any(f"__{kind}" in cell for kind in physical))
+    simulated = sorted(line.split()[-1] for line in statements(netlist) if line.startswith("X"))
+    assert simulated == expected
+    # the flow buys no hold with delay cells, since the inputs are constrained with the declared hold
+    assert not [cell for cell in simulated if re.search("dlygate|clkdlybuf|dlymetal", cell)]
+
+
 # transistor-level smoke test
 
 def test_smoke_on_transistors(netlist):
@@ -146,6 +159,27 @@ def test_writer_aliases_and_constants(tmp_path):
     assert ("vss", "vss", "vdd", "vdd", "high", "high_tie", "sky130_fd_sc_hd__conb_1") in instances
     assert ("vss", "vss", "vdd", "vdd", "low_tie", "low", "sky130_fd_sc_hd__conb_1") in instances
     assert ("a", "vdd", "vss", "vss", "vdd", "vdd", "a_n", "sky130_fd_sc_hd__nand2_1") in instances
+
+
+def test_writer_takes_the_port_order_of_another_netlist(tmp_path):
+    design = json.loads((CASES / "logic_alias.json").read_text())
+    ports = design["modules"]["alias_top"]["ports"]
+    design["modules"]["alias_top"]["ports"] = {name: ports[name] for name in ("low", "high", "a", "y", "copy", "twin")}
+    (tmp_path / "order.json").write_text(json.dumps(design))
+    output = tmp_path / "out.spice"
+    command = ["python3", str(WRITER), str(CASES / "logic_alias.json"), "--top", "alias_top", "--kit", str(kit_spice()),
+               "--port-order", str(tmp_path / "order.json"), "-o", str(output)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert statements(output)[2].split() == [".subckt", "alias_top", "low", "high", "a", "y", "copy", "twin", "vdd", "vss"]
+
+    del design["modules"]["alias_top"]["ports"]["low"]
+    (tmp_path / "order.json").write_text(json.dumps(design))
+    output.unlink()
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "ports differ" in result.stderr
+    assert not output.exists()
 
 
 @pytest.mark.parametrize("case, message", [
