@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from barreg import floorplan as body  # noqa: E402
 from barreg.floorplan import BITS, WORDS, bus  # noqa: E402
 from barreg.measure import InputError, crossings, read_wrdata, value_at  # noqa: E402
+from barreg.netlist import gates  # noqa: E402
 
 HERE = ROOT / "benches" / "setup_hold"
 CIRCUIT = HERE / "reduced.spice"
@@ -46,16 +47,17 @@ def latch_output(port, column):
 
 
 def gate_loads(lines):
-    missing = BITS - len(COLUMNS)
-    wordline = [(f"rwl_{port}{word}", "nfet", 0.52, missing) for port in "ab" for word in range(WORDS)]
-    wordline += [(f"wwl{word}", "nfet", 0.42, 2 * missing) for word in range(WORDS)]
-    controls = [("pre", "pfet", 0.84, 4 * missing), ("slow_n", "pfet", 0.64, 4 * missing),
-                ("gpre", "pfet", 0.84, 2 * missing),
-                ("lat", "nfet", 0.84, 2 * missing), ("lat", "pfet", 0.42, 2 * missing),
-                ("lat_n", "pfet", 0.84, 2 * missing), ("lat_n", "nfet", 0.42, 2 * missing)]
-    for net, kind, width, count in wordline + controls:
-        rail = "vss" if kind == "nfet" else "vdd"
-        lines.append(f"xg{kind[0]}_{net} {rail} {net} {rail} {rail} {fet(kind, width)} m={count}")
+    """One device a gate type and net, with m set to the count in the columns left out."""
+    column = [line.split() for line in body.column_lines(0, {"a": "out_a", "b": "out_b"}) if line.startswith("x")]
+    nets = bus("rwl_a", WORDS) + bus("rwl_b", WORDS) + bus("wwl", WORDS) + ["pre", "slow_n", "gpre", "lat", "lat_n"]
+    for net in nets:
+        counts = {}
+        for size in gates(column, net):
+            counts[size] = counts.get(size, 0) + 1
+        for number, ((kind, width, length), count) in enumerate(sorted(counts.items())):
+            rail = "vss" if kind == "nfet" else "vdd"
+            lines.append(f"xg{kind[0]}{number}_{net} {rail} {net} {rail} {rail} {fet(kind, width, length)} "
+                         f"m={count * (BITS - len(COLUMNS))}")
 
 
 def circuit_text():
