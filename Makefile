@@ -12,7 +12,7 @@ include mk/setup_hold.mk
 
 .PHONY: all body stimulus sim test signoff clean
 
-all: logic slice
+all: logic slice column
 
 body:
 	python3 scripts/body.py spice/barreg_body.spice

@@ -13,3 +13,19 @@ build/layout/barreg_slice.gds: layout/barreg_slice.tcl mk/layout.mk
 	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/barreg_slice.tcl </dev/null >build/layout/barreg_slice.log 2>&1
 	@test -s $@ || { tail -20 build/layout/barreg_slice.log >&2; echo "slice: magic wrote no $@" >&2; exit 1; }
 	@grep '^barreg_slice:' build/layout/barreg_slice.log
+
+COLUMN_BLOCKS := barreg_globalbl barreg_outlatch barreg_wdriver
+COLUMN_GDS := $(COLUMN_BLOCKS:%=build/layout/%.gds)
+
+.PHONY: column
+column: $(COLUMN_GDS)
+
+# one magic run draws all three blocks
+$(COLUMN_GDS) &: layout/barreg_column.tcl barreg/floorplan.py $(COLUMN_BLOCKS:%=spice/%.spice) mk/layout.mk
+	@test -n "$(PDK_ROOT)" || { echo "column: PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(LAYOUT_MAGICRC)" || { echo "column: missing $(LAYOUT_MAGICRC)" >&2; exit 1; }
+	@mkdir -p build/layout
+	rm -f $(COLUMN_GDS)
+	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/barreg_column.tcl </dev/null >build/layout/barreg_column.log 2>&1
+	@for gds in $(COLUMN_GDS); do test -s $$gds || { tail -20 build/layout/barreg_column.log >&2; echo "column: magic wrote no $$gds" >&2; exit 1; }; done
+	@grep '^barreg_[a-z]*: ' build/layout/barreg_column.log

@@ -1,0 +1,590 @@
+set out_dir build/layout
+file mkdir $out_dir/devices
+addpath $out_dir/devices
+
+# column pitch from the floorplan
+set handle [open barreg/floorplan.py]
+set text [read $handle]
+close $handle
+if {![regexp -line {^COLUMN_UM\s*=\s*([0-9.]+)\s*$} $text -> pitch]} {
+    error "no COLUMN_UM in barreg/floorplan.py"
+}
+
+# Every device comes from its schematic line, so a resized device reaches
+# the layout at the next make.
+proc schematic {block} {
+    set handle [open spice/$block.spice]
+    set text [read $handle]
+    close $handle
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([np])fet_01v8\s} $line \
+                -> name drain gate source kind]} continue
+        if {![regexp {\sw=([0-9.]+)} $line -> w] || ![regexp {\sl=([0-9.]+)} $line -> l]} {
+            error "$block: no w or l on $name"
+        }
+        dict set devices $name [list $kind $w $l $gate $source $drain]
+    }
+    return $devices
+}
+
+proc grid {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc option {options key default} {
+    if {[dict exists $options $key]} {
+        return [dict get $options $key]
+    }
+    return $default
+}
+
+proc mcon {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc line2 {x y1 y2 {width 0.14}} {
+    rect metal2 [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
+proc union {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach box $boxes {
+        lassign $box left bottom right top
+        set x1 [expr {min($x1, $left)}]
+        set y1 [expr {min($y1, $bottom)}]
+        set x2 [expr {max($x2, $right)}]
+        set y2 [expr {max($y2, $top)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc centre_x {box} {
+    return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+}
+
+# The generator's origin is not the device centre, so terminal shapes are
+# read back from the saved .mag and kept relative to the bottom centre of
+# the diffusion.
+proc device {kind w l} {
+    global out_dir shapes
+    set key "$kind $w $l"
+    if {[info exists shapes($key)]} {
+        return $key
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}fet_01v8 \
+        w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]
+    load $cell
+    save $out_dir/devices/$cell
+
+    set handle [open $out_dir/devices/$cell.mag]
+    set text [read $handle]
+    close $handle
+    set layer ""
+    set diff {}; set contacts {}; set gate {}; set li {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lindex $line 0] ne "rect"} continue
+        set box {}
+        foreach value [lrange $line 1 4] {
+            lappend box [expr {$value * 0.005}]
+        }
+        switch -- $layer {
+            ndiff - pdiff - nmos - pmos { lappend diff $box }
+            ndiffc - pdiffc { lappend contacts $box }
+            polycont { lappend gate $box }
+            locali { lappend li $box }
+        }
+    }
+    lassign [union $diff] dx1 dy1 dx2 dy2
+    set dx [expr {-($dx1 + $dx2) / 2.0}]
+    set dy [expr {-$dy1}]
+    set contacts [lsort -real -index 0 $contacts]
+    set shape [dict create cell $cell half_width [expr {($dx2 - $dx1) / 2.0}] origin [list $dx $dy]]
+
+    # contact li1 of the left and right terminals
+    foreach terminal {s d} contact [list [lindex $contacts 0] [lindex $contacts end]] {
+        set parts [list $contact]
+        foreach box $li {
+            if {[lindex $box 0] == [lindex $contact 0] && [lindex $box 2] == [lindex $contact 2]} {
+                lappend parts $box
+            }
+        }
+        dict set shape $terminal [shift [union $parts] $dx $dy]
+    }
+
+    # gate contact li1
+    lassign [lindex $gate 0] gx1 gy1 gx2 gy2
+    set parts $gate
+    foreach box $li {
+        if {[lindex $box 1] >= $gy1 - 0.001 && [lindex $box 3] <= $gy2 + 0.001} {
+            lappend parts $box
+        }
+    }
+    dict set shape g [shift [union $parts] $dx $dy]
+    set shapes($key) $shape
+    return $key
+}
+
+# Row specs from the schematic: a name with a leading ~ is turned round,
+# so that its source is on the right.
+proc specs {devices names} {
+    set specs {}
+    foreach name $names {
+        set turned [string match ~* $name]
+        set name [string trimleft $name ~]
+        lassign [dict get $devices $name] kind w l gate source drain
+        if {$turned} {
+            lappend specs [list $name $kind $w $l $gate $drain $source]
+        } else {
+            lappend specs [list $name $kind $w $l $gate $source $drain]
+        }
+    }
+    return $specs
+}
+
+# right edge of a row's last pfet diffusion
+proc pfet_right {specs} {
+    global shapes first_left
+    set right $first_left
+    set gap 0
+    foreach spec $specs {
+        lassign $spec name kind w l
+        if {$kind ne "p"} continue
+        set half [dict get $shapes([device $kind $w $l]) half_width]
+        set right [expr {$right + $gap + 2 * $half}]
+        set gap 0.27
+    }
+    return $right
+}
+
+# x of each device centre: 0.27 um between diffusions, nfets 0.34 um clear
+# of the block's n-well edge
+proc row_x {specs well} {
+    global shapes first_left pitch
+    set placed {}
+    set previous ""
+    set right 0
+    foreach spec $specs {
+        lassign $spec name kind w l gate source drain
+        set key [device $kind $w $l]
+        set half [dict get $shapes($key) half_width]
+        if {$previous eq ""} {
+            set left [expr {$kind eq "p" ? $first_left : $well + 0.34}]
+        } elseif {$previous eq "p" && $kind eq "n"} {
+            set left [expr {$well + 0.34}]
+        } else {
+            set left [expr {$right + 0.27}]
+        }
+        set right [expr {$left + 2 * $half}]
+        lappend placed [list $name $key [expr {$left + $half}] $gate $source $drain]
+        set previous $kind
+    }
+    if {$right > $pitch - 0.135} {
+        error [format "row %s needs %.3f um, more than the %.3f um column" \
+            [lmap spec $specs {lindex $spec 0}] [expr {$right + 0.135}] $pitch]
+    }
+    return $placed
+}
+
+proc widen {spans net x} {
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] x1 x2
+        dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+    return $spans
+}
+
+# first free track for each net in turn, 0.5 um between spans on one track
+proc pack {order spans} {
+    set tracks {}
+    set assigned {}
+    foreach net $order {
+        if {![dict exists $spans $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        set index 0
+        while 1 {
+            set free 1
+            foreach other [option $tracks $index {}] {
+                lassign $other o1 o2
+                if {$x1 < $o2 + 0.5 && $x2 > $o1 - 0.5} { set free 0 }
+            }
+            if {$free} break
+            incr index
+        }
+        dict lappend tracks $index [list $x1 $x2]
+        dict set assigned $net [list $index $x1 $x2]
+    }
+    return $assigned
+}
+
+# One row of devices, gate contacts on top. Nets listed in down leave their
+# contacts through li1 to metal1 tracks under the row; gates and the nets
+# listed in up go through li1 to metal1 tracks above it. A net in met2
+# gets a via at that x on its track.
+proc draw_row {y0 specs well options} {
+    global shapes
+    set up [dict get $options up]
+    set down [dict get $options down]
+    set met2 [option $options met2 {}]
+    set up_pitch 0.40
+    set placed [row_x $specs $well]
+
+    # contacts, neighbours on one net joined by a bar
+    set groups {}
+    set count [llength $placed]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $placed $i] name key cx gate source drain
+        set shape $shapes($key)
+        set source_box [shift [dict get $shape s] $cx 0]
+        set drain_box [shift [dict get $shape d] $cx 0]
+        set gate_box [shift [dict get $shape g] $cx 0]
+        set last [lindex $groups end]
+        if {$i > 0 && [lindex $last 0] eq "contact" && [lindex $last 1] eq $source && [lindex $last 5] eq "d"} {
+            set groups [lreplace $groups end end [list bar $source $i [lindex $last 3] $source_box]]
+        } else {
+            lappend groups [list contact $source $i $source_box $gate_box s]
+        }
+        lappend groups [list contact $drain $i $drain_box $gate_box d]
+    }
+
+    # Where a lone contact goes up, its li1 strip runs 0.175 um clear of
+    # the device's own gate contact.
+    set up_points {}
+    set down_points {}
+    foreach group $groups {
+        lassign $group type net
+        if {$type eq "bar"} {
+            lassign $group type net index left_box right_box
+            set x [expr {([lindex $left_box 0] + [lindex $right_box 2]) / 2.0}]
+        } else {
+            lassign $group type net index box gate_box side
+            if {$net ni $up} {
+                set x [centre_x $box]
+            } elseif {$side eq "s"} {
+                set x [expr {[lindex $gate_box 0] - 0.26}]
+            } else {
+                set x [expr {[lindex $gate_box 2] + 0.26}]
+            }
+        }
+        if {$net in $up} {
+            lappend up_points [list $net $x $group]
+        } elseif {$net in $down} {
+            lappend down_points [list $net $x $group]
+        }
+    }
+    foreach device $placed {
+        lassign $device name key cx gate
+        if {$gate in $up} {
+            lappend up_points [list $gate $cx [list gate $name]]
+        }
+    }
+
+    # tracks
+    set up_spans {}
+    foreach point $up_points {
+        set up_spans [widen $up_spans [lindex $point 0] [lindex $point 1]]
+    }
+    set down_spans {}
+    foreach point $down_points {
+        set down_spans [widen $down_spans [lindex $point 0] [lindex $point 1]]
+    }
+    dict for {net x} $met2 {
+        if {$net in $up} {
+            set up_spans [widen $up_spans $net $x]
+        } elseif {$net in $down} {
+            set down_spans [widen $down_spans $net $x]
+        }
+    }
+    set up_tracks [pack $up $up_spans]
+    set down_tracks [pack $down $down_spans]
+
+    # heights
+    set down_count 0
+    dict for {net track} $down_tracks {
+        set down_count [expr {max($down_count, [lindex $track 0] + 1)}]
+    }
+    set yb [expr {$y0 + 0.20 + ($down_count - 1) * 0.40 + 0.25}]
+    set gate_top 0
+    foreach device $placed {
+        lassign $device name key
+        set gate_top [expr {max($gate_top, $yb + [lindex [dict get $shapes($key) g] 3])}]
+    }
+    set up_count 0
+    dict for {net track} $up_tracks {
+        set up_count [expr {max($up_count, [lindex $track 0] + 1)}]
+    }
+    set level_y {}
+    for {set index 0} {$index < $up_count} {incr index} {
+        lappend level_y [expr {$gate_top + 0.05 + $index * $up_pitch}]
+    }
+    set track_y {}
+    dict for {net track} $up_tracks {
+        dict set track_y $net [lindex $level_y [lindex $track 0]]
+    }
+    dict for {net track} $down_tracks {
+        dict set track_y $net [expr {$y0 + 0.20 + [lindex $track 0] * 0.40}]
+    }
+    set result [dict create top [expr {[lindex $level_y end] + 0.20}] track_y $track_y placed $placed]
+
+    # devices
+    foreach device $placed {
+        lassign $device name key cx
+        lassign [dict get $shapes($key) origin] dx dy
+        box values 0 0 0 0
+        getcell [dict get $shapes($key) cell] child 0 0 parent [grid [expr {$cx + $dx}]] [grid [expr {$yb + $dy}]]
+        dict set result gate $name [shift [dict get $shapes($key) g] $cx $yb]
+    }
+
+    # bars
+    foreach group $groups {
+        if {[lindex $group 0] ne "bar"} continue
+        lassign $group type net index left_box right_box
+        rect locali [lindex $left_box 0] [expr {$yb + max([lindex $left_box 1], [lindex $right_box 1])}] \
+            [lindex $right_box 2] [expr {$yb + min([lindex $left_box 3], [lindex $right_box 3])}]
+    }
+
+    # li1 up
+    foreach point $up_points {
+        lassign $point net x group
+        set ty [dict get $track_y $net]
+        set type [lindex $group 0]
+        if {$type eq "gate"} {
+            set gate_box [dict get $result gate [lindex $group 1]]
+            rect locali [lindex $gate_box 0] [lindex $gate_box 1] [lindex $gate_box 2] [expr {$ty + 0.085}]
+        } elseif {$type eq "bar"} {
+            lassign [lindex $group 3] x1 y1 x2 y2
+            lassign [lindex $group 4] x3 y3 x4 y4
+            rect locali [expr {$x - 0.085}] [expr {$yb + max($y1, $y3)}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
+            # fill beside the taller contact too, or li1 leaves a narrow slot
+            rect locali $x1 [expr {$yb + $y1}] [expr {$x + 0.085}] [expr {$yb + $y2}]
+            rect locali [expr {$x - 0.085}] [expr {$yb + $y3}] $x4 [expr {$yb + $y4}]
+        } else {
+            lassign [shift [lindex $group 3] 0 $yb] x1 y1 x2 y2
+            rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] [expr {$ty + 0.085}]
+            rect locali [expr {min($x - 0.085, $x1)}] $y1 [expr {max($x + 0.085, $x2)}] $y2
+        }
+        mcon $x $ty
+    }
+
+    # li1 down
+    foreach point $down_points {
+        lassign $point net x group
+        set ty [dict get $track_y $net]
+        set y2 [expr {$yb + [lindex $group 3 1] + 0.17}]
+        if {[lindex $group 0] eq "bar"} {
+            set y2 [expr {max($y2, $yb + [lindex $group 4 1] + 0.17)}]
+        }
+        rect locali [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] $y2
+        mcon $x $ty
+    }
+
+    # metal1 tracks and their vias to metal2
+    foreach tracks [list $up_tracks $down_tracks] {
+        dict for {net track} $tracks {
+            lassign $track index x1 x2
+            set ty [dict get $track_y $net]
+            rect metal1 [expr {$x1 - 0.145}] [expr {$ty - 0.115}] [expr {$x2 + 0.145}] [expr {$ty + 0.115}]
+            if {[dict exists $met2 $net]} {
+                via1 [dict get $met2 $net] $ty
+            }
+        }
+    }
+    return $result
+}
+
+proc pin {name layer x1 y1 x2 y2 {index ""}} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    if {$index ne ""} {
+        port make $index
+    }
+}
+
+# Supply rails on metal1 along the bottom (vss) and top (vdd) edges, each
+# over its own tap: the p tap right of the n-well, the n tap inside it.
+proc rail {net y edge well} {
+    global pitch
+    rect metal1 0 [expr {min($y, $edge) - 0.2}] $pitch [expr {max($y, $edge) + 0.2}]
+    if {$net eq "vss"} {
+        set x1 [expr {$well + 0.34}]
+        set x2 [expr {$pitch - 0.2}]
+        set diff psubdiff
+    } else {
+        set x1 0.2
+        set x2 [expr {$well - 0.2}]
+        set diff nsubdiff
+    }
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    for {set x [expr {$x1 + 0.2}]} {$x < $x2 - 0.15} {set x [expr {$x + 0.5}]} {
+        rect ${diff}cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# A block is a stack of rows between its rails. Vertical nets run on metal2
+# at the x of the met2 lanes, controls across the column on metal3, and
+# the n-well is one strip along the left edge, which the mirrored neighbour
+# shares.
+proc block {name rows met2 ports} {
+    global pitch first_left
+    set devices [schematic $name]
+    set row_specs {}
+    set well 0
+    foreach row $rows {
+        set specs [specs $devices [dict get $row devices]]
+        lappend row_specs $specs
+        foreach spec $specs {
+            device {*}[lrange $spec 1 3]
+        }
+        set well [expr {max($well, [pfet_right $specs] + 0.18)}]
+    }
+
+    cellname create $name
+    load $name
+    units internal
+    snap internal
+
+    set bottom 0.0
+    set y [expr {$bottom + 0.8}]
+    set track_y {}
+    set placed {}
+    foreach row $rows specs $row_specs {
+        set options [dict create up [dict get $row up] down [dict get $row down] met2 $met2]
+        set drawn [draw_row $y $specs $well $options]
+        dict for {net ty} [dict get $drawn track_y] {
+            dict lappend track_y $net $ty
+        }
+        set y [dict get $drawn top]
+        lappend placed {*}[dict get $drawn placed]
+    }
+
+    set top [expr {$y + 0.7}]
+
+    # controls on metal3 at 0.64 um pitch, over the rows
+    set metal3_y {}
+    set y3 [expr {$bottom + 1.0}]
+    foreach net [option $ports metal3 {}] {
+        dict set metal3_y $net $y3
+        rect metal3 0 [expr {$y3 - 0.17}] $pitch [expr {$y3 + 0.17}]
+        via2 [dict get $met2 $net] $y3
+        dict lappend track_y $net $y3
+        set y3 [expr {$y3 + 0.64}]
+    }
+
+    # taps 0.2 um inside the rails, so that the n-well encloses the n tap
+    rect nwell 0 $bottom $well $top
+    rail vss [expr {$bottom + 0.4}] $bottom $well
+    rail vdd [expr {$top - 0.4}] $top $well
+    dict lappend track_y vss [expr {$bottom + 0.4}]
+    dict lappend track_y vdd [expr {$top - 0.4}]
+    foreach net {vdd vss} {
+        via1 [dict get $met2 $net] [lindex [dict get $track_y $net] end]
+    }
+
+    # metal2 lanes, to the block edge for the nets that leave it
+    dict for {net x} $met2 {
+        if {![dict exists $track_y $net]} {
+            error "$name: lane $net meets no track"
+        }
+        set ys [dict get $track_y $net]
+        if {$net in [option $ports top {}]} { lappend ys $top }
+        if {$net in [option $ports bottom {}]} { lappend ys $bottom }
+        set ys [lsort -real $ys]
+        line2 $x [lindex $ys 0] [lindex $ys end]
+
+        # vias closer than 0.65 um share one wide piece, or their pads leave a notch
+        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+            if {$y2 - $y1 < 0.65} {
+                line2 $x $y1 $y2 0.28
+            }
+        }
+    }
+
+    # ports in the order of the schematic
+    set handle [open spice/$name.spice]
+    regexp -line "^\\.subckt $name\\s+(.*)$" [read $handle] -> order
+    close $handle
+    set index 1
+    foreach net $order {
+        if {$net eq "vss" || $net eq "vdd"} {
+            set ry [lindex [dict get $track_y $net] end]
+            pin $net metal1 0 [expr {$ry - 0.2}] 0.6 [expr {$ry + 0.2}] $index
+        } elseif {[dict exists $metal3_y $net]} {
+            set ry [dict get $metal3_y $net]
+            pin $net metal3 0 [expr {$ry - 0.17}] 0.4 [expr {$ry + 0.17}] $index
+        } else {
+            set x [dict get $met2 $net]
+            if {$net in [option $ports top {}]} {
+                set y1 [expr {$top - 0.3}]
+            } elseif {$net in [option $ports bottom {}]} {
+                set y1 $bottom
+            } else {
+                set y1 [lindex [lsort -real [dict get $track_y $net]] 0]
+            }
+            pin $net metal2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] [expr {$y1 + 0.3}] $index
+        }
+        incr index
+    }
+
+    puts [format "%s: %.3f x %.3f um" $name $pitch [expr {$top - $bottom}]]
+    select top cell
+    gds write build/layout/$name.gds
+}
+
+set first_left 0.2
+
+# met2 lanes at 0.42 um, clear of via pads on the next lane
+proc lanes {names} {
+    set lanes {}
+    foreach {index net} $names {
+        dict set lanes $net [expr {0.35 + $index * 0.42}]
+    }
+    return $lanes
+}
+
+block barreg_globalbl [list \
+    [dict create devices {xkeep ~xpre xsp ~xsn xpd} up {gbl sense nand gpre} down {vdd vss}]] \
+    [lanes {0 vdd 2 gpre 4 sense 6 gbl 8 vss 11 nand}] \
+    [dict create top {nand} bottom {sense} metal3 {gpre}]
+
+block barreg_outlatch [list \
+    [dict create devices {~xop xip ~xin xon ~xtn} up {mb m d lat} down {vss vdd q}] \
+    [dict create devices {~xtp ~xfp2 ~xfp1 xfn1 xfn2} up {m lat_n lat mb d} down {vdd vss}]] \
+    [lanes {0 vdd 1 lat_n 3 q 5 mb 7 m 9 lat 10 vss 12 d}] \
+    [dict create top {d} bottom {q} metal3 {lat lat_n}]
+
+block barreg_wdriver [list \
+    [dict create devices {~xtp xcp ~xcn xtn} up {wblb d wbl} down {vdd vss}]] \
+    [lanes {0 vdd 2 wbl 4 d 6 wblb 8 vss}] \
+    [dict create top {wbl wblb} bottom {d}]
+
+quit -noprompt
