@@ -432,7 +432,7 @@ proc pin {name layer x1 y1 x2 y2 {index ""}} {
 # over its own tap: the p tap right of the n-well, the n tap inside it.
 proc rail {net y edge well} {
     global pitch
-    rect metal1 0 [expr {min($y, $edge) - 0.2}] $pitch [expr {max($y, $edge) + 0.2}]
+    rect metal1 0 [expr {min($y - 0.2, $edge)}] $pitch [expr {max($y + 0.2, $edge)}]
     if {$net eq "vss"} {
         set x1 [expr {$well + 0.34}]
         set x2 [expr {$pitch - 0.2}]
@@ -452,20 +452,21 @@ proc rail {net y edge well} {
 
 # A block is a stack of rows between its rails. Vertical nets run on metal2
 # at the x of the met2 lanes, controls across the column on metal3, and
-# the n-well is one strip along the left edge, which the mirrored neighbour
-# shares.
+# the n-well runs along the left edge, which the mirrored neighbour shares.
+# Each row paints its well to the edge that its own pfets give, since a
+# wider well leaves notches against the generated wells.
 proc block {name rows met2 ports} {
     global pitch first_left
     set devices [schematic $name]
     set row_specs {}
-    set well 0
+    set wells {}
     foreach row $rows {
         set specs [specs $devices [dict get $row devices]]
         lappend row_specs $specs
         foreach spec $specs {
             device {*}[lrange $spec 1 3]
         }
-        set well [expr {max($well, [pfet_right $specs] + 0.18)}]
+        lappend wells [expr {max(1.0, [pfet_right $specs] + 0.18)}]
     }
 
     cellname create $name
@@ -474,12 +475,13 @@ proc block {name rows met2 ports} {
     snap internal
 
     set bottom 0.0
-    set y [expr {$bottom + 0.8}]
+    set y 0.8
     set track_y {}
     set placed {}
-    foreach row $rows specs $row_specs {
+    foreach row $rows specs $row_specs well $wells {
         set options [dict create up [dict get $row up] down [dict get $row down] met2 $met2]
         set drawn [draw_row $y $specs $well $options]
+        rect nwell 0 $y $well [dict get $drawn top]
         dict for {net ty} [dict get $drawn track_y] {
             dict lappend track_y $net $ty
         }
@@ -501,9 +503,10 @@ proc block {name rows met2 ports} {
     }
 
     # taps 0.2 um inside the rails, so that the n-well encloses the n tap
-    rect nwell 0 $bottom $well $top
-    rail vss [expr {$bottom + 0.4}] $bottom $well
-    rail vdd [expr {$top - 0.4}] $top $well
+    rect nwell 0 $bottom [lindex $wells 0] 0.8
+    rect nwell 0 $y [lindex $wells end] $top
+    rail vss [expr {$bottom + 0.4}] $bottom [lindex $wells 0]
+    rail vdd [expr {$top - 0.4}] $top [lindex $wells end]
     dict lappend track_y vss [expr {$bottom + 0.4}]
     dict lappend track_y vdd [expr {$top - 0.4}]
     foreach net {vdd vss} {
@@ -560,7 +563,9 @@ proc block {name rows met2 ports} {
     gds write build/layout/$name.gds
 }
 
-set first_left 0.2
+# The first pfet's up strips must stay 0.07 um inside the edge, clear of the
+# mirrored neighbour's.
+set first_left 0.27
 
 # met2 lanes at 0.42 um, clear of via pads on the next lane
 proc lanes {names} {
