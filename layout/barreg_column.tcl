@@ -167,9 +167,16 @@ proc specs {devices names} {
     return $specs
 }
 
+# The first diffusion starts 0.2 um from the edge, or 0.27 um where its
+# left contact goes up, so that the strip beside its gate stays clear of the
+# mirrored neighbour's.
+proc first_left {specs up} {
+    return [expr {[lindex $specs 0 5] in $up ? 0.27 : 0.2}]
+}
+
 # right edge of a row's last pfet diffusion
-proc pfet_right {specs} {
-    global shapes first_left
+proc pfet_right {specs first_left} {
+    global shapes
     set right $first_left
     set gap 0
     foreach spec $specs {
@@ -184,8 +191,8 @@ proc pfet_right {specs} {
 
 # x of each device centre: 0.27 um between diffusions, nfets 0.34 um clear
 # of the block's n-well edge
-proc row_x {specs well} {
-    global shapes first_left pitch
+proc row_x {specs well first_left} {
+    global shapes pitch
     set placed {}
     set previous ""
     set right 0
@@ -254,7 +261,7 @@ proc draw_row {y0 specs well options} {
     set down [dict get $options down]
     set met2 [option $options met2 {}]
     set up_pitch 0.40
-    set placed [row_x $specs $well]
+    set placed [row_x $specs $well [first_left $specs $up]]
 
     # contacts, neighbours on one net joined by a bar
     set groups {}
@@ -456,7 +463,7 @@ proc rail {net y edge well} {
 # Each row paints its well to the edge that its own pfets give, since a
 # wider well leaves notches against the generated wells.
 proc block {name rows met2 ports} {
-    global pitch first_left
+    global pitch
     set devices [schematic $name]
     set row_specs {}
     set wells {}
@@ -466,7 +473,8 @@ proc block {name rows met2 ports} {
         foreach spec $specs {
             device {*}[lrange $spec 1 3]
         }
-        lappend wells [expr {max(1.0, [pfet_right $specs] + 0.18)}]
+        set left [first_left $specs [dict get $row up]]
+        lappend wells [expr {max(1.0, [pfet_right $specs $left] + 0.18)}]
     }
 
     cellname create $name
@@ -563,11 +571,8 @@ proc block {name rows met2 ports} {
     gds write build/layout/$name.gds
 }
 
-# The first pfet's up strips must stay 0.07 um inside the edge, clear of the
-# mirrored neighbour's.
-set first_left 0.27
-
-# met2 lanes at 0.42 um, clear of via pads on the next lane
+# Metal2 lanes at 0.42 um, clear of via pads on the next lane. The sense
+# output leaves the global bitline on the lane where the latch's d enters.
 proc lanes {names} {
     set lanes {}
     foreach {index net} $names {
@@ -578,13 +583,13 @@ proc lanes {names} {
 
 block barreg_globalbl [list \
     [dict create devices {xkeep ~xpre xsp ~xsn xpd} up {gbl sense nand gpre} down {vdd vss}]] \
-    [lanes {0 vdd 2 gpre 4 sense 6 gbl 8 vss 11 nand}] \
+    [lanes {0 vdd 2 gpre 5 gbl 7 sense 9 vss 11 nand}] \
     [dict create top {nand} bottom {sense} metal3 {gpre}]
 
 block barreg_outlatch [list \
-    [dict create devices {~xop xip ~xin xon ~xtn} up {mb m d lat} down {vss vdd q}] \
-    [dict create devices {~xtp ~xfp2 ~xfp1 xfn1 xfn2} up {m lat_n lat mb d} down {vdd vss}]] \
-    [lanes {0 vdd 1 lat_n 3 q 5 mb 7 m 9 lat 10 vss 12 d}] \
+    [dict create devices {~xop xip ~xin xon} up {mb m} down {vss vdd q}] \
+    [dict create devices {xfp1 xfp2 xtp ~xtn ~xfn2 ~xfn1} up {m lat lat_n mb} down {vdd vss d}]] \
+    [lanes {0 vdd 1 lat_n 3 q 5 mb 7 d 9 m 10 vss 12 lat}] \
     [dict create top {d} bottom {q} metal3 {lat lat_n}]
 
 block barreg_wdriver [list \
