@@ -435,8 +435,8 @@ proc pin {name layer x1 y1 x2 y2 {index ""}} {
     }
 }
 
-# Supply rails on metal1 along the bottom (vss) and top (vdd) edges, each
-# over its own tap: the p tap right of the n-well, the n tap inside it.
+# A supply rail on metal1 along a block edge, over its own tap: the p tap
+# right of the n-well, the n tap inside it.
 proc rail {net y edge well} {
     global pitch
     rect metal1 0 [expr {min($y - 0.2, $edge)}] $pitch [expr {max($y + 0.2, $edge)}]
@@ -457,6 +457,8 @@ proc rail {net y edge well} {
     }
 }
 
+# The global bitline has vdd at its bottom edge, so that it stands on the
+# latch's vdd rail with sense over d.
 # A block is a stack of rows between its rails. Vertical nets run on metal2
 # at the x of the met2 lanes, controls across the column on metal3, and
 # the n-well runs along the left edge, which the mirrored neighbour shares.
@@ -513,10 +515,11 @@ proc block {name rows met2 ports} {
     # taps 0.2 um inside the rails, so that the n-well encloses the n tap
     rect nwell 0 $bottom [lindex $wells 0] 0.8
     rect nwell 0 $y [lindex $wells end] $top
-    rail vss [expr {$bottom + 0.4}] $bottom [lindex $wells 0]
-    rail vdd [expr {$top - 0.4}] $top [lindex $wells end]
-    dict lappend track_y vss [expr {$bottom + 0.4}]
-    dict lappend track_y vdd [expr {$top - 0.4}]
+    lassign [option $ports rails {vss vdd}] bottom_rail top_rail
+    rail $bottom_rail [expr {$bottom + 0.4}] $bottom [lindex $wells 0]
+    rail $top_rail [expr {$top - 0.4}] $top [lindex $wells end]
+    dict lappend track_y $bottom_rail [expr {$bottom + 0.4}]
+    dict lappend track_y $top_rail [expr {$top - 0.4}]
     foreach net {vdd vss} {
         via1 [dict get $met2 $net] [lindex [dict get $track_y $net] end]
     }
@@ -584,7 +587,7 @@ proc lanes {names} {
 block barreg_globalbl [list \
     [dict create devices {xkeep ~xpre xsp ~xsn xpd} up {gbl sense nand gpre} down {vdd vss}]] \
     [lanes {0 vdd 2 gpre 5 gbl 7 sense 9 vss 11 nand}] \
-    [dict create top {nand} bottom {sense} metal3 {gpre}]
+    [dict create top {nand} bottom {sense} metal3 {gpre} rails {vdd vss}]
 
 block barreg_outlatch [list \
     [dict create devices {~xop xip ~xin xon} up {mb m} down {vss vdd q}] \
