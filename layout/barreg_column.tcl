@@ -358,7 +358,7 @@ proc draw_row {y0 specs well options} {
     dict for {net track} $down_tracks {
         dict set track_y $net [expr {$y0 + 0.20 + [lindex $track 0] * 0.40}]
     }
-    set result [dict create top [expr {[lindex $level_y end] + 0.20}] track_y $track_y placed $placed]
+    set result [dict create top [expr {[lindex $level_y end] + 0.20}] track_y $track_y]
 
     # devices
     foreach device $placed {
@@ -457,8 +457,6 @@ proc rail {net y edge well} {
     }
 }
 
-# The global bitline has vdd at its bottom edge, so that it stands on the
-# latch's vdd rail with sense over d.
 # A block is a stack of rows between its rails. Vertical nets run on metal2
 # at the x of the met2 lanes, controls across the column on metal3, and
 # the n-well runs along the left edge, which the mirrored neighbour shares.
@@ -487,7 +485,6 @@ proc block {name rows met2 ports} {
     set bottom 0.0
     set y 0.8
     set track_y {}
-    set placed {}
     foreach row $rows specs $row_specs well $wells {
         set options [dict create up [dict get $row up] down [dict get $row down] met2 $met2]
         set drawn [draw_row $y $specs $well $options]
@@ -496,7 +493,6 @@ proc block {name rows met2 ports} {
             dict lappend track_y $net $ty
         }
         set y [dict get $drawn top]
-        lappend placed {*}[dict get $drawn placed]
     }
 
     set top [expr {$y + 0.7}]
@@ -584,6 +580,8 @@ proc lanes {names} {
     return $lanes
 }
 
+# The global bitline has vdd at its bottom edge, so that it stands on the
+# latch's vdd rail with sense over d.
 block barreg_globalbl [list \
     [dict create devices {xkeep ~xpre xsp ~xsn xpd} up {gbl sense nand gpre} down {vdd vss}]] \
     [lanes {0 vdd 2 gpre 5 gbl 7 sense 9 vss 11 nand}] \
