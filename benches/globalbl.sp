@@ -1,4 +1,5 @@
 barreg extracted global bitline and sense inverter through read, precharge and hold phases
+.include drivers.spice
 .csparam vtop={vdd}
 
 * supplies, the block on its own source
@@ -9,27 +10,24 @@ vbench vddb 0 {vdd}
 * precharge low until 3 ns, read 1 at 3 ns, read 0 held from 9 ns to 19 ns, read 1 at 22 ns
 vgpre gpre_src 0 pwl(0 0 3n 0 3.1n {vdd} 6n {vdd} 6.1n 0 9n 0 9.1n {vdd} 19n {vdd} 19.1n 0
 + 22n 0 22.1n {vdd} 25n {vdd} 25.1n 0)
-xdrv_gpre gpre_src 0 0 vddb vddb gpre sky130_fd_sc_hd__clkbuf_4
+xdrv_gpre gpre_src gpre vddb bench_clock
 
 * The nand rises from a kit nand2, as the slice's does when a local bitline
 * falls, and falls 0.2 ns ahead of the precharge.
 vread read_src 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0 5.8n 0 5.9n {vdd} 22.5n {vdd} 22.6n 0 24.8n 0 24.9n {vdd})
 vfar far_src 0 {vdd}
-xdrv_read read_src 0 0 vddb vddb lbl sky130_fd_sc_hd__buf_2
-xdrv_far far_src 0 0 vddb vddb lbl_far sky130_fd_sc_hd__buf_2
+xdrv_read read_src lbl vddb bench_input
+xdrv_far far_src lbl_far vddb bench_input
 xnand lbl lbl_far 0 0 vddb vddb nand sky130_fd_sc_hd__nand2_1
 
 * the block
 xgbl nand gpre gbl sense vdd vss barreg_globalbl
 
-* global bitline wire over the slice height, 27.255 um at 0.2 fF/um
-cwire gbl 0 5.45f
-
 * output latch input, transparent
 vlat lat_src 0 {vdd}
 vlat_n lat_n_src 0 0
-xdrv_lat lat_src 0 0 vddb vddb lat sky130_fd_sc_hd__buf_2
-xdrv_lat_n lat_n_src 0 0 vddb vddb lat_n sky130_fd_sc_hd__buf_2
+xdrv_lat lat_src lat vddb bench_input
+xdrv_lat_n lat_n_src lat_n vddb bench_input
 xlat sense lat lat_n q vdd vss barreg_outlatch
 
 .save v(sense) v(gbl) v(nand) v(gpre)

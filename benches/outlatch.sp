@@ -1,4 +1,6 @@
 barreg extracted output latch, transparent and holding with both data values
+.include drivers.spice
+.include column_wires.spice
 .csparam vtop={vdd}
 
 * supplies, the block on its own source
@@ -10,17 +12,17 @@ vbench vddb 0 {vdd}
 vlat lat_src 0 pwl(0 {vdd} 6n {vdd} 6.1n 0 10n 0 10.1n {vdd} 13n {vdd} 13.1n 0 19n 0 19.1n {vdd})
 vlat_n lat_n_src 0 pwl(0 0 6n 0 6.1n {vdd} 10n {vdd} 10.1n 0 13n 0 13.1n {vdd} 19n {vdd} 19.1n 0)
 vd d_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 7n 0 7.1n {vdd} 14n {vdd} 14.1n 0)
-xdrv_lat lat_src 0 0 vddb vddb lat sky130_fd_sc_hd__clkbuf_4
-xdrv_lat_n lat_n_src 0 0 vddb vddb lat_n sky130_fd_sc_hd__clkbuf_4
-xdrv_d d_src 0 0 vddb vddb d sky130_fd_sc_hd__buf_2
+xdrv_lat lat_src lat vddb bench_clock
+xdrv_lat_n lat_n_src lat_n vddb bench_clock
+xdrv_d d_src d vddb bench_input
 
 * the block
 xlat d lat lat_n q vdd vss barreg_outlatch
 
-* pin load as in the harness, and the parity checker's xor input
-xload q 0 0 vddb vddb q_load sky130_fd_sc_hd__inv_2
-cload q 0 10f
-xchecker q 0 0 0 vddb vddb parity sky130_fd_sc_hd__xor2_1
+* pin load as in the harness, the wire to the pin, and the logic's port buffer
+xload q vddb bench_output
+cwire q 0 {c_output}
+xchecker q 0 0 vddb vddb checker sky130_fd_sc_hd__buf_2
 
 .save v(q) v(d) v(lat) v(lat_n)
 .tran 10p 22n

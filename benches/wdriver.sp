@@ -1,5 +1,7 @@
 barreg extracted write driver writing both values into a column of 16 cells
 .include ../spice/barreg_bitcell.spice
+.include drivers.spice
+.include column_wires.spice
 .csparam vtop={vdd}
 
 * supplies, the block on its own source
@@ -9,13 +11,12 @@ vbench vddb 0 {vdd}
 
 * data 1, 0, 1, 0 for 5 ns each
 vd d_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0)
-xdrv_d d_src 0 0 vddb vddb d sky130_fd_sc_hd__buf_2
+xdrv_d d_src d vddb bench_input
 
 * the block
 xwdrv d wbl wblb vdd vss barreg_wdriver
 
-* the column's 16 cells with their wordlines low, and the bitline wire over
-* the slice and half-column, 54.5 um at 0.2 fF/um
+* the column's 16 cells with their wordlines low, and the bitline wire along the column
 xcell0 vss wbl wblb vss vss vdd vdd vdd vss barreg_bitcell
 xcell1 vss wbl wblb vss vss vdd vdd vdd vss barreg_bitcell
 xcell2 vss wbl wblb vss vss vdd vdd vdd vss barreg_bitcell
@@ -32,8 +33,8 @@ xcell12 vss wbl wblb vss vss vdd vdd vdd vss barreg_bitcell
 xcell13 vss wbl wblb vss vss vdd vdd vdd vss barreg_bitcell
 xcell14 vss wbl wblb vss vss vdd vdd vdd vss barreg_bitcell
 xcell15 vss wbl wblb vss vss vdd vdd vdd vss barreg_bitcell
-cwire_wbl wbl 0 10.9f
-cwire_wblb wblb 0 10.9f
+cwire_wbl wbl 0 {c_column}
+cwire_wblb wblb 0 {c_column}
 
 .save v(d) v(wbl) v(wblb)
 .tran 10p 20n

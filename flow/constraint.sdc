@@ -1,9 +1,9 @@
 create_clock -name clk -period 10.0 -waveform {0 5} [get_ports clk]
 
-# every delay below is taken from the clk pin of the macro, and the logic's clock arrives later
-# through barreg_timing's clk_l driver, by the source latency at the macro's corners
-set_clock_latency -source -min 0.08 [get_clocks clk]
-set_clock_latency -source -max 0.30 [get_clocks clk]
+# Every delay below is taken from the clk pin of the macro. The logic's clock arrives later, through
+# barreg_timing's clk_l driver: 0.099 ns at ff and 0.171 ns at ss in access_fast, rounded outward.
+set_clock_latency -source -min 0.09 [get_clocks clk]
+set_clock_latency -source -max 0.20 [get_clocks clk]
 
 set soc_inputs [get_ports {raddr_a[*] raddr_b[*] waddr[*] wdata[*] we pinv}]
 set read_bits [get_ports {rbit_a[*] rbit_b[*]}]
@@ -12,10 +12,11 @@ set row_selects [get_ports {raddr_a_q[*] raddr_b_q[*]}]
 set write_controls [get_ports {waddr_q[*] wbit_q[*] we_q}]
 
 # inputs
-# the soc launches on the rising edge, settles within 5.0 ns and holds for 0.9 ns, so that the flow
-# needs no delay cells for the latches and registers that close 0.6 ns after the edge at the slow corner
+# The soc launches on the rising edge, settles within 5.0 ns and holds for 0.75 ns. The hold is
+# declared so that the flow needs no delay cells: the latches and registers close about 0.8 ns
+# after the edge at the slow corner, clock tree and clk_l included.
 set_input_delay -clock clk -source_latency_included -max 5.0 $soc_inputs
-set_input_delay -clock clk -source_latency_included -min 0.9 $soc_inputs
+set_input_delay -clock clk -source_latency_included -min 0.75 $soc_inputs
 # read bits pass the output latches by the fast-mode access limit and hold until the next rising edge
 set_input_delay -clock clk -source_latency_included -max 3.0 $read_bits
 set_input_delay -clock clk -source_latency_included -min 0.0 $read_bits
