@@ -1,42 +1,39 @@
-# device sizes in um, as in the schematic
-set pull_up_w 0.42
-set pull_up_l 0.15
-set pull_down_w 0.42
-set pull_down_l 0.15
-set pass_w 0.42
-set pass_l 0.15
-set read_access_w 0.52
-set read_access_l 0.15
-set read_data_w 0.52
-set read_data_l 0.15
-set precharge_w 0.84
-set precharge_l 0.15
-set keeper_inv_p_w 0.42
-set keeper_inv_p_l 0.15
-set keeper_inv_n_w 0.42
-set keeper_inv_n_l 0.15
-set weak_keeper_w 0.42
-set weak_keeper_l 1.0
-set strong_enable_w 0.64
-set strong_enable_l 0.15
-set strong_keeper_w 0.64
-set strong_keeper_l 0.15
-set nand_p_w 1.26
-set nand_p_l 0.15
-set nand_n_w 0.42
-set nand_n_l 0.15
+# device sizes come from the schematic
+proc schematic_size {file device} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne $device} continue
+        if {[regexp {\sw=([0-9.]+)} $line -> w] && [regexp {\sl=([0-9.]+)} $line -> l]} {
+            return [list $w $l]
+        }
+    }
+    error "no w and l for $device in $file"
+}
+
+foreach {name file device} {
+    pull_up spice/barreg_bitcell.spice xpu_q
+    pull_down spice/barreg_bitcell.spice xpd_q
+    pass spice/barreg_bitcell.spice xpg_q
+    read_access spice/barreg_bitcell.spice xra_acc
+    read_data spice/barreg_bitcell.spice xra_dat
+    precharge spice/barreg_localbl.spice xpre
+    keeper_inv_p spice/barreg_localbl.spice xkinv_p
+    keeper_inv_n spice/barreg_localbl.spice xkinv_n
+    weak_keeper spice/barreg_localbl.spice xkeep
+    strong_enable spice/barreg_localbl.spice xsen
+    strong_keeper spice/barreg_localbl.spice xskeep
+    nand_p spice/barreg_slice.spice xna_p1
+    nand_n spice/barreg_slice.spice xna_n1
+} {
+    lassign [schematic_size $file $device] ${name}_w ${name}_l
+}
 
 # column plan in um
 set words 8
-set slice_width 10.6
-set well_edge 2.145
-set wordline_y [dict create rwl_b 0.30 wwl 0.94 rwl_a 1.58]
-
-# The vss line between lbl_a and lbl_b shields them from each other in the
-# cells. Each cell's left ground contact has its own vss line, so that the
-# pad row under the devices needs no ground rail.
-set met2_x [dict create vdd 1.1 vss_left 3.36 wblb 4.6 wbl 5.95 lbl_a 7.5 vss 8.36 lbl_b 9.3 \
-    far_a 2.1 nand_a 3.0 far_b 4.2 nand_b 5.0]
+set row_pitch 1.95
+set wordline_y [dict create rwl_b 0.325 rwl_a 0.975 wwl 1.625]
 
 set out_dir build/layout
 file mkdir $out_dir/devices
@@ -422,7 +419,241 @@ proc draw_row {y0 specs options} {
     return $result
 }
 
-proc tap_row {y0 well_right} {
+# Strip of series devices on one diffusion. Items alternate terminals
+# {net contacted} and gates {net w l side}, side T or B for the gate pad.
+# Every gap between gates is 0.28 um, contacted or not, so pads on
+# neighbouring gates must alternate sides.
+proc terminal_width {items i} {
+    set count [llength $items]
+    if {$i == 0 || $i == $count - 1} {
+        return 0.285
+    }
+    # a step in width needs 0.25 um of the wider diffusion and 0.075 um to the narrower gate
+    if {[lindex $items $i-1 1] != [lindex $items $i+1 1]} {
+        return 0.325
+    }
+    return 0.28
+}
+
+proc strip_x {x0 items} {
+    set x $x0
+    set result {}
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {$i % 2 == 0} {
+            set width [terminal_width $items $i]
+            if {$i == 0} {
+                lappend result [expr {$x + 0.145}]
+            } elseif {$i == $count - 1} {
+                lappend result [expr {$x + 0.14}]
+            } else {
+                lappend result [expr {$x + $width / 2.0}]
+            }
+            set x [expr {$x + $width}]
+        } else {
+            set l [lindex $item 2]
+            lappend result [expr {$x + $l / 2.0}]
+            set x [expr {$x + $l}]
+        }
+    }
+    lappend result $x
+    return $result
+}
+
+proc pad {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+}
+
+proc draw_strip {kind x0 yc items pad_y} {
+    set xs [strip_x $x0 $items]
+    set count [llength $items]
+    set diff ${kind}diff
+    set device [expr {$kind eq "n" ? "nmos" : "pmos"}]
+    set contact ${kind}diffc
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        set x [lindex $xs $i]
+        if {$i % 2 == 1} {
+            lassign $item net w l side
+            set h [expr {$w / 2.0}]
+            rect $device [expr {$x - $l / 2.0}] [expr {$yc - $h}] [expr {$x + $l / 2.0}] [expr {$yc + $h}]
+            rect poly [expr {$x - $l / 2.0}] [expr {$yc - $h - 0.13}] [expr {$x + $l / 2.0}] [expr {$yc + $h + 0.13}]
+            set py [dict get $pad_y $side]
+            if {$side eq "T"} {
+                rect poly [expr {$x - $l / 2.0}] [expr {$yc + $h}] [expr {$x + $l / 2.0}] $py
+            } else {
+                rect poly [expr {$x - $l / 2.0}] $py [expr {$x + $l / 2.0}] [expr {$yc - $h}]
+            }
+            pad $x $py
+            continue
+        }
+
+        # terminal, the diffusion steps at its centre where the gates differ
+        set left_w ""; set right_w ""
+        if {$i > 0} { set left_w [lindex $items $i-1 1] }
+        if {$i < $count - 1} { set right_w [lindex $items $i+1 1] }
+        if {$left_w eq ""} { set left_w $right_w }
+        if {$right_w eq ""} { set right_w $left_w }
+        set width [terminal_width $items $i]
+        if {$i == 0} {
+            set left_x [expr {$x - 0.145}]
+        } elseif {$i == $count - 1} {
+            set left_x [expr {$x - 0.14}]
+        } else {
+            set left_x [expr {$x - $width / 2.0}]
+        }
+        set right_x [expr {$left_x + $width}]
+        set step $x
+        if {$left_w > $right_w} {
+            set step [expr {$left_x + 0.25}]
+        } elseif {$right_w > $left_w} {
+            set step [expr {$right_x - 0.25}]
+        }
+        rect $diff $left_x [expr {$yc - $left_w / 2.0}] $step [expr {$yc + $left_w / 2.0}]
+        rect $diff $step [expr {$yc - $right_w / 2.0}] $right_x [expr {$yc + $right_w / 2.0}]
+        if {[lindex $item 1]} {
+            set h [expr {min($left_w, $right_w) / 2.0 - 0.06}]
+            rect $contact [expr {$x - 0.085}] [expr {$yc - $h}] [expr {$x + 0.085}] [expr {$yc + $h}]
+            rect locali [expr {$x - 0.085}] [expr {$yc - $h - 0.08}] [expr {$x + 0.085}] [expr {$yc + $h + 0.08}]
+        }
+    }
+    return $xs
+}
+
+proc via1_flat {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc mcon_only {x y {wide x}} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$wide eq "x"} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    }
+}
+
+# The mcon sits 0.03 um towards the track, so that the metal1 has its
+# 0.06 um end enclosure without coming near the other track.
+proc contact_to_track {x y track} {
+    set sign [expr {$track > $y ? 1 : -1}]
+    set cy [expr {$y + 0.03 * $sign}]
+    rect locali [expr {$x - 0.085}] [expr {$cy - 0.085}] [expr {$x + 0.085}] [expr {$cy + 0.085}]
+    rect viali [expr {$x - 0.085}] [expr {$cy - 0.085}] [expr {$x + 0.085}] [expr {$cy + 0.085}]
+    set near [expr {$cy - 0.145 * $sign}]
+    set far [expr {$track + 0.07 * $sign}]
+    rect metal1 [expr {$x - 0.115}] [expr {min($near, $far)}] [expr {$x + 0.115}] [expr {max($near, $far)}]
+}
+
+proc line1_v {x y1 y2} {
+    rect metal1 [expr {$x - 0.07}] [expr {min($y1, $y2)}] [expr {$x + 0.07}] [expr {max($y1, $y2)}]
+}
+
+proc line1_h {y x1 x2} {
+    rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.07}] [expr {max($x1, $x2)}] [expr {$y + 0.07}]
+}
+
+# strips of the bit cell, the pull-up pair in the shared n-well at x = 0
+set pull_up_strip [list {q 1} [list qb $pull_up_w $pull_up_l B] {vdd 1} [list q $pull_up_w $pull_up_l T] {qb 1}]
+set port_b_strip [list {lbl_b 1} [list rwl_b $read_access_w $read_access_l B] {sb 0} \
+    [list q $read_data_w $read_data_l T] {vss 1} [list qb $pull_down_w $pull_down_l B] {q 1} \
+    [list wwl $pass_w $pass_l T] {wbl 1}]
+set port_a_strip [list {wblb 1} [list wwl $pass_w $pass_l T] {qb 1} [list q $pull_down_w $pull_down_l B] \
+    {vss 1} [list q $read_data_w $read_data_l B] {sa 0} [list rwl_a $read_access_w $read_access_l T] {lbl_a 1}]
+
+set pull_up_x0 0.18
+set well_edge [expr {[lindex [strip_x $pull_up_x0 $pull_up_strip] end] + 0.18}]
+set port_b_x0 [expr {$well_edge + 0.34}]
+set port_a_x0 [expr {[lindex [strip_x $port_b_x0 $port_b_strip] end] + 0.27}]
+set pull_up_xs [strip_x $pull_up_x0 $pull_up_strip]
+set port_b_xs [strip_x $port_b_x0 $port_b_strip]
+set port_a_xs [strip_x $port_a_x0 $port_a_strip]
+set slice_width [expr {[lindex $port_a_xs end] + 0.265}]
+
+set met2_x [dict create vdd [lindex $pull_up_xs 2] lbl_b [lindex $port_b_xs 0] vss [lindex $port_b_xs 4] \
+    wbl [lindex $port_b_xs 8] wblb [lindex $port_a_xs 0] vss_a [lindex $port_a_xs 4] lbl_a [lindex $port_a_xs 8] \
+    shield [expr {$slice_width - 0.07}]]
+set free_x [dict create rwl_b [lindex $port_b_xs 2] wwl [lindex $port_b_xs 6] qb [lindex $port_a_xs 2] \
+    rwl_a [lindex $port_a_xs 6]]
+
+proc bitcell {y0} {
+    global pull_up_strip port_b_strip port_a_strip pull_up_x0 port_b_x0 port_a_x0
+    global well_edge slice_width row_pitch wordline_y met2_x free_x
+    set yc [expr {$y0 + $row_pitch / 2.0}]
+    set top [expr {$yc + 0.675}]
+    set bottom [expr {$yc - 0.675}]
+    set pad_y [dict create T $top B $bottom]
+    set upper [expr {$yc + 0.345}]
+    set lower [expr {$yc - 0.345}]
+
+    set pu [draw_strip p $pull_up_x0 $yc $pull_up_strip $pad_y]
+    set pb [draw_strip n $port_b_x0 $yc $port_b_strip $pad_y]
+    set pa [draw_strip n $port_a_x0 $yc $port_a_strip $pad_y]
+    rect nwell 0 $y0 $well_edge [expr {$y0 + $row_pitch}]
+
+    # supplies and bitlines to metal2
+    foreach x [list [lindex $pu 2] [lindex $pb 0] [lindex $pb 4] [lindex $pb 8] \
+            [lindex $pa 0] [lindex $pa 4] [lindex $pa 8]] {
+        mcon_only $x $yc
+        via1_flat $x $yc
+    }
+
+    # q on the upper track
+    set sa_x [lindex $pa 6]
+    line1_h $upper [expr {[lindex $pu 0] - 0.07}] [expr {$sa_x + 0.07}]
+    foreach x [list [lindex $pu 0] [lindex $pb 6]] {
+        contact_to_track $x $yc $upper
+    }
+    foreach x [list [lindex $pu 3] [lindex $pb 3]] {
+        mcon_only $x $top
+        line1_v $x $top $upper
+    }
+    set left [lindex $pa 3]
+    set right [lindex $pa 5]
+    rect poly [expr {$left - 0.165}] [expr {$bottom - 0.165}] [expr {$right + 0.165}] [expr {$bottom + 0.165}]
+    rect locali [expr {$left - 0.165}] [expr {$bottom - 0.085}] [expr {$sa_x + 0.085}] [expr {$bottom + 0.085}]
+    mcon_only $sa_x $bottom
+    line1_v $sa_x $bottom $upper
+
+    # qb on the lower track
+    line1_h $lower [expr {[lindex $pu 1] - 0.07}] [expr {[lindex $pa 2] + 0.07}]
+    foreach x [list [lindex $pu 4] [lindex $pa 2]] {
+        contact_to_track $x $yc $lower
+    }
+    foreach x [list [lindex $pu 1] [lindex $pb 5]] {
+        mcon_only $x $bottom
+        line1_v $x $bottom $lower
+    }
+
+    # wordlines on metal3, with stacked vias down to the pads
+    dict for {net offset} $wordline_y {
+        set ty [expr {$y0 + $offset}]
+        rect metal3 0 [expr {$ty - 0.165}] $slice_width [expr {$ty + 0.165}]
+    }
+    set wwl_left [lindex $pb 7]
+    set wwl_right [lindex $pa 1]
+    rect poly [expr {$wwl_left - 0.165}] [expr {$top - 0.165}] [expr {$wwl_right + 0.165}] [expr {$top + 0.165}]
+    foreach {net gate_x via_y} [list rwl_b [lindex $pb 1] [expr {$bottom - 0.05}] \
+            wwl [lindex $pb 7] [expr {$top + 0.07}] rwl_a [lindex $pa 7] [expr {$top + 0.07}]] {
+        set x [dict get $free_x $net]
+        set py [expr {$net eq "rwl_b" ? $bottom : $top}]
+        rect locali [expr {min($x, $gate_x) - 0.085}] [expr {$py - 0.085}] [expr {max($x, $gate_x) + 0.085}] [expr {$py + 0.085}]
+        mcon_only $x $py
+        via1_flat $x $via_y
+        set ty [expr {$y0 + [dict get $wordline_y $net]}]
+        rect metal2 [expr {$x - 0.13}] [expr {min($via_y, $ty)}] [expr {$x + 0.13}] [expr {max($via_y, $ty)}]
+        via2 $x $ty
+    }
+}
+
+# taps, with a metal2 strap from vss to the boundary shield where asked
+proc tap_row {y0 well_right {strap 0}} {
     global met2_x slice_width
     set y [expr {$y0 + 0.45}]
     rect nwell 0 $y0 $well_right [expr {$y0 + 0.9}]
@@ -446,9 +677,14 @@ proc tap_row {y0 well_right} {
     for {set x [expr {$x1 + 0.2}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.5}]} {
         rect psubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
-    foreach net {vss_left vss} {
-        mcon [dict get $met2_x $net] $y
-        via1 [dict get $met2_x $net] $y
+    foreach net {vss vss_a} {
+        set x [dict get $met2_x $net]
+        if {$x - 0.145 < $x1} continue
+        mcon $x $y
+        via1 $x $y
+    }
+    if {$strap} {
+        rect metal2 [dict get $met2_x vss_a] [expr {$y - 0.14}] $slice_width [expr {$y + 0.14}]
     }
     return [expr {$y0 + 0.9}]
 }
@@ -462,167 +698,195 @@ proc pin {name layer x1 y1 x2 y2 {index ""}} {
     }
 }
 
-# every device is generated before the top cell is opened
-foreach size [list [list p $pull_up_w $pull_up_l] [list n $pull_down_w $pull_down_l] [list n $pass_w $pass_l] \
-        [list n $read_access_w $read_access_l] [list n $read_data_w $read_data_l] \
-        [list p $precharge_w $precharge_l] [list p $keeper_inv_p_w $keeper_inv_p_l] \
+# local bitline head of one port, all but the precharge in one row
+proc head_row {y port} {
+    global keeper_inv_p_w keeper_inv_p_l strong_enable_w strong_enable_l strong_keeper_w strong_keeper_l
+    global weak_keeper_w weak_keeper_l keeper_inv_n_w keeper_inv_n_l met2_x
+    set specs [list \
+        [list kinv_p p $keeper_inv_p_w $keeper_inv_p_l lbl_$port kb_$port vdd] \
+        [list sen p $strong_enable_w $strong_enable_l slow_n vdd ks_$port] \
+        [list skeep p $strong_keeper_w $strong_keeper_l kb_$port ks_$port lbl_$port] \
+        [list keep p $weak_keeper_w $weak_keeper_l kb_$port lbl_$port vdd] \
+        [list kinv_n n $keeper_inv_n_w $keeper_inv_n_l lbl_$port kb_$port vss]]
+    set options [dict create up [list lbl_$port kb_$port slow_n] down {vdd vss} \
+        met2 [dict filter $met2_x key lbl_$port slow_n vdd vss]]
+    set row [draw_row $y $specs $options]
+    rect nwell 0 $y [dict get $row well] [dict get $row top]
+    return $row
+}
+
+proc precharge_row {y with_nand} {
+    global precharge_w precharge_l nand_n_w nand_n_l met2_x
+    set specs [list \
+        [list pre_a p $precharge_w $precharge_l pre vdd lbl_a] \
+        [list pre_b p $precharge_w $precharge_l pre vdd lbl_b]]
+    set up {lbl_a lbl_b pre}
+    set down {vdd}
+    if {$with_nand} {
+        lappend specs \
+            [list na_n2 n $nand_n_w $nand_n_l far_a vss na] \
+            [list na_n1 n $nand_n_w $nand_n_l lbl_a na nand_a] \
+            [list nb_n1 n $nand_n_w $nand_n_l lbl_b nand_b nb] \
+            [list nb_n2 n $nand_n_w $nand_n_l far_b nb vss]
+        set up {lbl_a far_a far_b lbl_b pre}
+        set down {vdd vss nand_a nand_b}
+    }
+    set options [dict create up $up down $down met2 [dict filter $met2_x key {*}$up {*}$down]]
+    set row [draw_row $y $specs $options]
+    rect nwell 0 $y [dict get $row well] [dict get $row top]
+    return $row
+}
+
+proc nand_row {y} {
+    global nand_p_w nand_p_l met2_x
+    set specs [list \
+        [list na_p1 p $nand_p_w $nand_p_l lbl_a nand_a vdd] \
+        [list na_p2 p $nand_p_w $nand_p_l far_a vdd nand_a] \
+        [list nb_p1 p $nand_p_w $nand_p_l lbl_b nand_b vdd] \
+        [list nb_p2 p $nand_p_w $nand_p_l far_b vdd nand_b]]
+    set options [dict create up {lbl_a far_a far_b lbl_b} down {vdd nand_a nand_b} \
+        met2 [dict filter $met2_x key vdd lbl_a lbl_b far_a far_b nand_a nand_b]]
+    set row [draw_row $y $specs $options]
+    rect nwell 0 $y [dict get $row well] [dict get $row top]
+    return $row
+}
+
+proc cells {y} {
+    global words row_pitch
+    for {set word 0} {$word < $words} {incr word} {
+        bitcell [expr {$y + $word * $row_pitch}]
+    }
+    return [expr {$y + $words * $row_pitch}]
+}
+
+proc wordline_pins {cells_bottom} {
+    global words row_pitch wordline_y
+    set index 1
+    foreach net {rwl_a rwl_b wwl} {
+        for {set word 0} {$word < $words} {incr word} {
+            set ty [expr {$cells_bottom + $word * $row_pitch + [dict get $wordline_y $net]}]
+            pin $net$word metal3 0 [expr {$ty - 0.165}] 0.4 [expr {$ty + 0.165}] $index
+            incr index
+        }
+    }
+    return $index
+}
+
+proc line_pin {name net y1 y2 index} {
+    global met2_x
+    set x [dict get $met2_x $net]
+    set half [expr {$net in {vdd vss} ? 0.13 : 0.07}]
+    pin $name metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $index
+}
+
+# every device is generated before the top cells are opened
+foreach size [list [list p $precharge_w $precharge_l] [list p $keeper_inv_p_w $keeper_inv_p_l] \
         [list n $keeper_inv_n_w $keeper_inv_n_l] [list p $weak_keeper_w $weak_keeper_l] \
         [list p $strong_enable_w $strong_enable_l] [list p $strong_keeper_w $strong_keeper_l] \
         [list p $nand_p_w $nand_p_l] [list n $nand_n_w $nand_n_l]] {
     device {*}$size
 }
+dict set met2_x slow_n 1.2
+dict set met2_x pre 1.63
+dict set met2_x far_b [dict get $free_x rwl_b]
+dict set met2_x nand_b [dict get $free_x wwl]
+dict set met2_x nand_a [dict get $free_x qb]
+dict set met2_x far_a [dict get $free_x rwl_a]
+set cell_width $slice_width
 
+# slice: cells at the bottom, heads and nand2s above them
 cellname create barreg_slice
 load barreg_slice
 units internal
 snap internal
 
-# bottom taps
 set bottom -0.9
-set y [tap_row $bottom $well_edge]
+set cells_bottom [tap_row $bottom $well_edge 1]
+set cells_top [cells $cells_bottom]
 
-# bit cells, all in one orientation
-set cell_specs [list \
-    [list pu_qb p $pull_up_w $pull_up_l q qb vdd] \
-    [list pu_q p $pull_up_w $pull_up_l qb vdd q] \
-    [list pd_q n $pull_down_w $pull_down_l qb q vss_left] \
-    [list pd_qb n $pull_down_w $pull_down_l q vss_left qb] \
-    [list pg_qb n $pass_w $pass_l wwl qb wblb] \
-    [list pg_q n $pass_w $pass_l wwl wbl q] \
-    [list ra_acc n $read_access_w $read_access_l rwl_a lbl_a sa] \
-    [list ra_dat n $read_data_w $read_data_l q sa vss] \
-    [list rb_dat n $read_data_w $read_data_l q vss sb] \
-    [list rb_acc n $read_access_w $read_access_l rwl_b sb lbl_b]]
-set cell_options [dict create up {qb q} down {vdd vss_left wblb wbl lbl_a vss lbl_b} stack {wwl rwl_a rwl_b} \
-    up_pitch 0.37 met2 [dict filter $met2_x key vdd vss_left vss wbl wblb lbl_a lbl_b]]
-
-set cells_bottom $y
-for {set word 0} {$word < $words} {incr word} {
-    set cell [draw_row $y $cell_specs $cell_options]
-    rect nwell 0 $y $well_edge [dict get $cell top]
-
-    # wordlines on metal3, with stacked vias down to the gates
-    dict for {net offset} $wordline_y {
-        set ty [expr {$y + $offset}]
-        dict set line_y $net $ty
-        rect metal3 0 [expr {$ty - 0.17}] $slice_width [expr {$ty + 0.17}]
-    }
-    set left [dict get $cell gate pg_qb]
-    set right [dict get $cell gate pg_q]
-    rect locali [lindex $left 0] [lindex $left 1] [lindex $right 2] [lindex $right 3]
-    foreach {net gate_box x} [list wwl $left [expr {([lindex $left 2] + [lindex $right 0]) / 2.0}] \
-            rwl_a [dict get $cell gate ra_acc] {} rwl_b [dict get $cell gate rb_acc] {}] {
-        if {$x eq ""} { set x [centre_x $gate_box] }
-        set gy [expr {([lindex $gate_box 1] + [lindex $gate_box 3]) / 2.0}]
-        set ty [dict get $line_y $net]
-        mcon $x $gy
-        via1 $x $gy
-        rect metal2 [expr {$x - 0.14}] [expr {min($gy, $ty)}] [expr {$x + 0.14}] [expr {max($gy, $ty)}]
-        via2 $x $ty
-    }
-    set y [dict get $cell top]
-}
-set cells_top $y
-set row_pitch [expr {($cells_top - $cells_bottom) / $words}]
-
-# local bitline heads, port a under port b
-set head_specs [list \
-    [list kinv_p p $keeper_inv_p_w $keeper_inv_p_l lbl kb vdd] \
-    [list sen p $strong_enable_w $strong_enable_l slow_n vdd ks] \
-    [list skeep p $strong_keeper_w $strong_keeper_l kb ks lbl] \
-    [list keep p $weak_keeper_w $weak_keeper_l kb lbl vdd] \
-    [list pre p $precharge_w $precharge_l pre vdd lbl] \
-    [list kinv_n n $keeper_inv_n_w $keeper_inv_n_l lbl kb vss]]
-foreach device [lindex [row_x $head_specs] 0] {
-    lassign $device name key cx
-    if {$name eq "sen"} { dict set met2_x slow_n $cx }
-    if {$name eq "pre"} { dict set met2_x pre $cx }
-}
-foreach port {a b} {
-    set specs {}
-    foreach spec $head_specs {
-        set renamed {}
-        foreach field $spec {
-            if {$field in {lbl kb ks}} { set field ${field}_$port }
-            lappend renamed $field
-        }
-        lappend specs $renamed
-    }
-    set options [dict create up [list lbl_$port kb_$port slow_n pre] down {vdd vss} \
-        met2 [dict filter $met2_x key lbl_$port slow_n pre vdd vss]]
-    set head [draw_row $y $specs $options]
-    rect nwell 0 $y [dict get $head well] [dict get $head top]
-    if {$port eq "a"} { set head_y [dict get $head track_y] }
-    set y [dict get $head top]
-}
-
-# high-skew nand2s, with the far inputs' tracks between lbl_a and lbl_b
-set nand_specs [list \
-    [list na_p1 p $nand_p_w $nand_p_l lbl_a nand_a vdd] \
-    [list na_p2 p $nand_p_w $nand_p_l far_a vdd nand_a] \
-    [list nb_p1 p $nand_p_w $nand_p_l lbl_b nand_b vdd] \
-    [list nb_p2 p $nand_p_w $nand_p_l far_b vdd nand_b] \
-    [list na_n2 n $nand_n_w $nand_n_l far_a vss na] \
-    [list na_n1 n $nand_n_w $nand_n_l lbl_a na nand_a] \
-    [list nb_n1 n $nand_n_w $nand_n_l lbl_b nand_b nb] \
-    [list nb_n2 n $nand_n_w $nand_n_l far_b nb vss]]
-set nand_options [dict create up {lbl_a far_a far_b lbl_b} down {vdd vss nand_a nand_b} \
-    met2 [dict filter $met2_x key vdd vss lbl_a lbl_b far_a far_b nand_a nand_b]]
-set nand [draw_row $y $nand_specs $nand_options]
-rect nwell 0 $y [dict get $nand well] [dict get $nand top]
+# taps again above the cells, which are too tall for one row of taps
+set y [tap_row $cells_top $well_edge]
+set head_a [head_row $y a]
+set y [dict get $head_a top]
+set head_b [head_row $y b]
+set y [dict get $head_b top]
+set pre_row [precharge_row $y 1]
+set pre_y [dict get $pre_row track_y]
+set y [dict get $pre_row top]
+set nand [nand_row $y]
 set nand_y [dict get $nand track_y]
 set y [dict get $nand top]
-
-# top taps
 set top [tap_row $y [dict get $nand well]]
 
-# metal2 lines
 line2 [dict get $met2_x vdd] $bottom $top 0.26
 line2 [dict get $met2_x vss] $bottom $top 0.26
-line2 [dict get $met2_x vss_left] $bottom $cells_top 0.26
-line2 [dict get $met2_x wbl] $bottom $cells_top
-line2 [dict get $met2_x wblb] $bottom $cells_top
+line2 [dict get $met2_x vss_a] $bottom $top 0.26
+line2 [dict get $met2_x shield] $bottom $top
+line2 [dict get $met2_x wbl] $bottom $top
+line2 [dict get $met2_x wblb] $bottom $top
 line2 [dict get $met2_x lbl_a] $cells_bottom [dict get $nand_y lbl_a]
 line2 [dict get $met2_x lbl_b] $cells_bottom [dict get $nand_y lbl_b]
-line2 [dict get $met2_x slow_n] [dict get $head_y slow_n] $top
-line2 [dict get $met2_x pre] [dict get $head_y pre] $top
+line2 [dict get $met2_x slow_n] [dict get [dict get $head_a track_y] slow_n] $top
+line2 [dict get $met2_x pre] [dict get $pre_y pre] $top
 foreach net {far_a far_b nand_a nand_b} {
-    line2 [dict get $met2_x $net] [dict get $nand_y $net] $top
+    set start [expr {[dict exists $pre_y $net] ? [dict get $pre_y $net] : [dict get $nand_y $net]}]
+    line2 [dict get $met2_x $net] $start $top
 }
 
-# ports in the order of the schematic
-set index 1
-foreach net {rwl_a rwl_b wwl} {
-    for {set word 0} {$word < $words} {incr word} {
-        set ty [expr {$cells_bottom + $word * $row_pitch + [dict get $wordline_y $net]}]
-        pin $net$word metal3 0 [expr {$ty - 0.17}] 0.4 [expr {$ty + 0.17}] $index
-        incr index
-    }
-}
+set index [wordline_pins $cells_bottom]
 foreach net {wbl wblb} {
-    set x [dict get $met2_x $net]
-    pin $net metal2 [expr {$x - 0.07}] $bottom [expr {$x + 0.07}] [expr {$bottom + 0.3}] $index
+    line_pin $net $net $bottom [expr {$bottom + 0.3}] $index
     incr index
 }
-foreach {net name} {far_a lbl_a_far far_b lbl_b_far pre pre slow_n slow_n nand_a nand_a nand_b nand_b} {
-    set x [dict get $met2_x $net]
-    pin $name metal2 [expr {$x - 0.07}] [expr {$top - 0.3}] [expr {$x + 0.07}] $top $index
+foreach {net name} {far_a lbl_a_far far_b lbl_b_far pre pre slow_n slow_n nand_a nand_a nand_b nand_b vdd vdd vss vss} {
+    line_pin $name $net [expr {$top - 0.3}] $top $index
     incr index
 }
-foreach net {vdd vss} {
-    set x [dict get $met2_x $net]
-    pin $net metal2 [expr {$x - 0.13}] [expr {$top - 0.3}] [expr {$x + 0.13}] $top $index
-    incr index
-}
-
-# inner nets that benches probe
 foreach net {lbl_a lbl_b} {
-    set x [dict get $met2_x $net]
-    pin $net metal2 [expr {$x - 0.07}] [expr {$cells_bottom + 0.8}] [expr {$x + 0.07}] [expr {$cells_bottom + 1.1}]
+    line_pin $net $net [expr {$cells_bottom + 0.8}] [expr {$cells_bottom + 1.1}] ""
 }
 
 puts [format "barreg_slice: %.3f x %.3f um, cell %.3f x %.3f um" \
-    $slice_width [expr {$top - $bottom}] $slice_width $row_pitch]
+    $slice_width [expr {$top - $bottom}] $cell_width $row_pitch]
 select top cell
 gds write $out_dir/barreg_slice.gds
+
+# half-column: heads at the bottom, facing the slice's nand2s across the periphery
+cellname create barreg_halfcol
+load barreg_halfcol
+units internal
+snap internal
+
+set bottom -0.9
+set pre_row [precharge_row [tap_row $bottom [expr {$well_edge}]] 0]
+set y [dict get $pre_row top]
+set pre_y [dict get $pre_row track_y]
+set head_b [head_row $y b]
+set y [dict get $head_b top]
+set head_a [head_row $y a]
+set cells_bottom [dict get $head_a top]
+set cells_top [cells $cells_bottom]
+set top [tap_row $cells_top $well_edge 1]
+
+line2 [dict get $met2_x vdd] $bottom $top 0.26
+line2 [dict get $met2_x vss] $bottom $top 0.26
+line2 [dict get $met2_x vss_a] $bottom $top 0.26
+line2 [dict get $met2_x shield] $bottom $top
+line2 [dict get $met2_x wbl] $bottom $top
+line2 [dict get $met2_x wblb] $bottom $top
+line2 [dict get $met2_x lbl_a] $bottom $cells_top
+line2 [dict get $met2_x lbl_b] $bottom $cells_top
+line2 [dict get $met2_x slow_n] $bottom [dict get [dict get $head_a track_y] slow_n]
+line2 [dict get $met2_x pre] $bottom [dict get $pre_y pre]
+
+set index [wordline_pins $cells_bottom]
+foreach net {wbl wblb lbl_a lbl_b pre slow_n vdd vss} {
+    line_pin $net $net $bottom [expr {$bottom + 0.3}] $index
+    incr index
+}
+
+puts [format "barreg_halfcol: %.3f x %.3f um, cell %.3f x %.3f um" \
+    $slice_width [expr {$top - $bottom}] $cell_width $row_pitch]
+select top cell
+gds write $out_dir/barreg_halfcol.gds
 quit -noprompt
