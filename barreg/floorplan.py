@@ -1,9 +1,10 @@
 WORDS, BITS = 16, 16
 FF_PER_UM = 0.2
 
-# drawn read slice (make slice prints its size); the schematic half-column is taken to match it
-COLUMN_UM = 10.6
-SLICE_UM = 27.255
+# drawn read slice and half-column (make slice prints their sizes)
+COLUMN_UM = 6.555
+SLICE_UM = 33.14
+HALFCOL_UM = 26.355
 
 
 def bus(name, width):

@@ -174,7 +174,7 @@ proc row_x {specs} {
         set key [device $kind $w $l]
         set half [dict get $shapes($key) half_width]
         if {$previous eq ""} {
-            set left 0.235
+            set left 0.30
         } elseif {$previous eq "p" && $kind eq "n"} {
             set left [expr {$well + 0.34}]
         } else {
