@@ -3,7 +3,7 @@ FF_PER_UM = 0.2
 
 # drawn read slice and half-column (make slice prints their sizes)
 COLUMN_UM = 6.555
-SLICE_UM = 33.14
+SLICE_UM = 31.94
 HALFCOL_UM = 26.355
 
 

@@ -10,11 +10,12 @@ vbench vddb 0 {vdd}
 vpre pre_src 0 pwl(0 0 10n 0 10.1n {vdd} 510n {vdd} 510.1n 0)
 xdrv_pre pre_src 0 0 vddb vddb pre sky130_fd_sc_hd__clkbuf_4
 
-* slow mode, far halves idle high
+* slow mode, port a's far input falling once the precharge is off, port b's idle high
 vslow slow_src 0 pwl(0 0 530n 0)
 xdrv_slow slow_src 0 0 vddb vddb slow_n sky130_fd_sc_hd__buf_2
 vfar far_src 0 pwl(0 {vdd} 530n {vdd})
-xdrv_far_a far_src 0 0 vddb vddb lbl_a_far sky130_fd_sc_hd__buf_2
+vfar_read far_read 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 510n 0 510.1n {vdd})
+xdrv_far_a far_read 0 0 vddb vddb lbl_a_far sky130_fd_sc_hd__buf_2
 xdrv_far_b far_src 0 0 vddb vddb lbl_b_far sky130_fd_sc_hd__buf_2
 
 * port a reads word 3 (holds 0), port b reads word 5 (holds 1)
@@ -57,6 +58,12 @@ xdrv_wblb wbitb_src 0 0 vddb vddb wblb sky130_fd_sc_hd__buf_4
 xslice rwl_a0 rwl_a1 rwl_a2 rwl_a3 rwl_a4 rwl_a5 rwl_a6 rwl_a7 rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wbl wblb lbl_a_far lbl_b_far pre slow_n nand_a nand_b vdd vss barreg_slice
 
+* The mirrored neighbour's port a line faces the held line across the column
+* boundary (0.41 fF extracted from two slices side by side). It falls together
+* with the far input, which no single read does, so the droop is a bound.
+vneighbour neighbour 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 510n 0 510.1n {vdd})
+cneighbour xslice.lbl_a neighbour 0.41f
+
 * nand loads, about the gate of the global bitline pull-down
 xload_a nand_a 0 0 vddb vddb gbl_a sky130_fd_sc_hd__inv_1
 xload_b nand_b 0 0 vddb vddb gbl_b sky130_fd_sc_hd__inv_1
@@ -97,7 +104,7 @@ cw_wwl7 wwl7 0 21f
 .ic v(xslice.xcell6.q)={vdd} v(xslice.xcell6.qb)=0
 .ic v(xslice.xcell7.q)={vdd} v(xslice.xcell7.qb)=0
 
-.save v(pre) v(rwl_a3) v(rwl_b5) v(xslice.lbl_a) v(xslice.lbl_b)
+.save v(pre) v(rwl_a3) v(rwl_b5) v(xslice.lbl_a) v(xslice.lbl_b) i(vneighbour)
 .tran 20p 530n 0 1n
 
 .control
@@ -118,13 +125,17 @@ meas tran lbl_edge find v(xslice.lbl_a) at=$&t_edge
 meas tran lbl_low min v(xslice.lbl_a) from=$&t_rise to=$&t_fall
 meas tran edge_low min v(xslice.lbl_a) from=$&t_rise to=$&t_edge
 meas tran tail_low min v(xslice.lbl_a) from=$&t_edge to=$&t_fall
-if rwl_mid gt half and other_low lt half
+
+* the neighbour's charge shows that its capacitor reached the held line
+meas tran neighbour_charge integ i(vneighbour) from=10.5n to=13n
+let coupled = abs(neighbour_charge)
+if rwl_mid gt half and other_low lt half and coupled gt 0.2e-15
   let droop_mv = (lbl_start - lbl_low) * 1e3
   let edge_dip_mv = (lbl_start - edge_low) * 1e3
   let tail_droop_mv = (lbl_edge - tail_low) * 1e3
   print droop_mv edge_dip_mv tail_droop_mv
 else
-  echo word 3 is not read or the port b line did not fall, so no droop is given
+  echo word 3 is not read, the port b line did not fall or the neighbour is not coupled, so no droop is given
 end
 rusage all
 .endc

@@ -718,17 +718,17 @@ proc head_row {y port} {
 proc precharge_row {y with_nand} {
     global precharge_w precharge_l nand_n_w nand_n_l met2_x
     set specs [list \
-        [list pre_a p $precharge_w $precharge_l pre vdd lbl_a] \
-        [list pre_b p $precharge_w $precharge_l pre vdd lbl_b]]
+        [list pre_b p $precharge_w $precharge_l pre vdd lbl_b] \
+        [list pre_a p $precharge_w $precharge_l pre vdd lbl_a]]
     set up {lbl_a lbl_b pre}
     set down {vdd}
     if {$with_nand} {
         lappend specs \
-            [list na_n2 n $nand_n_w $nand_n_l far_a vss na] \
-            [list na_n1 n $nand_n_w $nand_n_l lbl_a na nand_a] \
             [list nb_n1 n $nand_n_w $nand_n_l lbl_b nand_b nb] \
-            [list nb_n2 n $nand_n_w $nand_n_l far_b nb vss]
-        set up {lbl_a far_a far_b lbl_b pre}
+            [list nb_n2 n $nand_n_w $nand_n_l far_b nb vss] \
+            [list na_n2 n $nand_n_w $nand_n_l far_a vss na] \
+            [list na_n1 n $nand_n_w $nand_n_l lbl_a na nand_a]
+        set up {far_a far_b lbl_b lbl_a pre}
         set down {vdd vss nand_a nand_b}
     }
     set options [dict create up $up down $down met2 [dict filter $met2_x key {*}$up {*}$down]]
@@ -740,11 +740,11 @@ proc precharge_row {y with_nand} {
 proc nand_row {y} {
     global nand_p_w nand_p_l met2_x
     set specs [list \
-        [list na_p1 p $nand_p_w $nand_p_l lbl_a nand_a vdd] \
-        [list na_p2 p $nand_p_w $nand_p_l far_a vdd nand_a] \
         [list nb_p1 p $nand_p_w $nand_p_l lbl_b nand_b vdd] \
-        [list nb_p2 p $nand_p_w $nand_p_l far_b vdd nand_b]]
-    set options [dict create up {lbl_a far_a far_b lbl_b} down {vdd nand_a nand_b} \
+        [list nb_p2 p $nand_p_w $nand_p_l far_b vdd nand_b] \
+        [list na_p2 p $nand_p_w $nand_p_l far_a nand_a vdd] \
+        [list na_p1 p $nand_p_w $nand_p_l lbl_a vdd nand_a]]
+    set options [dict create up {lbl_b far_a far_b lbl_a} down {vdd nand_a nand_b} \
         met2 [dict filter $met2_x key vdd lbl_a lbl_b far_a far_b nand_a nand_b]]
     set row [draw_row $y $specs $options]
     rect nwell 0 $y [dict get $row well] [dict get $row top]
@@ -788,10 +788,11 @@ foreach size [list [list p $precharge_w $precharge_l] [list p $keeper_inv_p_w $k
 }
 dict set met2_x slow_n 1.2
 dict set met2_x pre 1.63
-dict set met2_x far_b [dict get $free_x rwl_b]
-dict set met2_x nand_b [dict get $free_x wwl]
-dict set met2_x nand_a [dict get $free_x qb]
-dict set met2_x far_a [dict get $free_x rwl_a]
+# a vss line between each local bitline and its far input
+dict set met2_x nand_b [dict get $free_x rwl_b]
+dict set met2_x far_b [dict get $free_x wwl]
+dict set met2_x far_a [dict get $free_x qb]
+dict set met2_x nand_a [dict get $free_x rwl_a]
 set cell_width $slice_width
 
 # slice: cells at the bottom, heads and nand2s above them
