@@ -67,31 +67,31 @@ xfar_bp nand_b lbl_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.464 as=0
 xfar_bn nb lbl_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.12 pd=1.14 ps=1.42
 xnear_bn nand_b vdd nb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.063 pd=1.42 ps=1.14
 
-* wordline wire over 16 columns of 6.555 um at 0.2 fF/um
-cw_rwl_a0 rwl_a0 0 21f
-cw_rwl_a1 rwl_a1 0 21f
-cw_rwl_a2 rwl_a2 0 21f
-cw_rwl_a3 rwl_a3 0 21f
-cw_rwl_a4 rwl_a4 0 21f
-cw_rwl_a5 rwl_a5 0 21f
-cw_rwl_a6 rwl_a6 0 21f
-cw_rwl_a7 rwl_a7 0 21f
-cw_rwl_b0 rwl_b0 0 21f
-cw_rwl_b1 rwl_b1 0 21f
-cw_rwl_b2 rwl_b2 0 21f
-cw_rwl_b3 rwl_b3 0 21f
-cw_rwl_b4 rwl_b4 0 21f
-cw_rwl_b5 rwl_b5 0 21f
-cw_rwl_b6 rwl_b6 0 21f
-cw_rwl_b7 rwl_b7 0 21f
-cw_wwl0 wwl0 0 21f
-cw_wwl1 wwl1 0 21f
-cw_wwl2 wwl2 0 21f
-cw_wwl3 wwl3 0 21f
-cw_wwl4 wwl4 0 21f
-cw_wwl5 wwl5 0 21f
-cw_wwl6 wwl6 0 21f
-cw_wwl7 wwl7 0 21f
+* wordline wire over the other 15 columns, about 2.4 fF a column as extracted
+cw_rwl_a0 rwl_a0 0 36f
+cw_rwl_a1 rwl_a1 0 36f
+cw_rwl_a2 rwl_a2 0 36f
+cw_rwl_a3 rwl_a3 0 36f
+cw_rwl_a4 rwl_a4 0 36f
+cw_rwl_a5 rwl_a5 0 36f
+cw_rwl_a6 rwl_a6 0 36f
+cw_rwl_a7 rwl_a7 0 36f
+cw_rwl_b0 rwl_b0 0 36f
+cw_rwl_b1 rwl_b1 0 36f
+cw_rwl_b2 rwl_b2 0 36f
+cw_rwl_b3 rwl_b3 0 36f
+cw_rwl_b4 rwl_b4 0 36f
+cw_rwl_b5 rwl_b5 0 36f
+cw_rwl_b6 rwl_b6 0 36f
+cw_rwl_b7 rwl_b7 0 36f
+cw_wwl0 wwl0 0 36f
+cw_wwl1 wwl1 0 36f
+cw_wwl2 wwl2 0 36f
+cw_wwl3 wwl3 0 36f
+cw_wwl4 wwl4 0 36f
+cw_wwl5 wwl5 0 36f
+cw_wwl6 wwl6 0 36f
+cw_wwl7 wwl7 0 36f
 
 * word 3 holds 0, every other word holds 1
 .ic v(xhalf.xcell0.q)={vdd} v(xhalf.xcell0.qb)=0

@@ -68,31 +68,31 @@ cneighbour xslice.lbl_a neighbour 0.41f
 xload_a nand_a 0 0 vddb vddb gbl_a sky130_fd_sc_hd__inv_1
 xload_b nand_b 0 0 vddb vddb gbl_b sky130_fd_sc_hd__inv_1
 
-* wordline wire over 16 columns of 6.555 um at 0.2 fF/um
-cw_rwl_a0 rwl_a0 0 21f
-cw_rwl_a1 rwl_a1 0 21f
-cw_rwl_a2 rwl_a2 0 21f
-cw_rwl_a3 rwl_a3 0 21f
-cw_rwl_a4 rwl_a4 0 21f
-cw_rwl_a5 rwl_a5 0 21f
-cw_rwl_a6 rwl_a6 0 21f
-cw_rwl_a7 rwl_a7 0 21f
-cw_rwl_b0 rwl_b0 0 21f
-cw_rwl_b1 rwl_b1 0 21f
-cw_rwl_b2 rwl_b2 0 21f
-cw_rwl_b3 rwl_b3 0 21f
-cw_rwl_b4 rwl_b4 0 21f
-cw_rwl_b5 rwl_b5 0 21f
-cw_rwl_b6 rwl_b6 0 21f
-cw_rwl_b7 rwl_b7 0 21f
-cw_wwl0 wwl0 0 21f
-cw_wwl1 wwl1 0 21f
-cw_wwl2 wwl2 0 21f
-cw_wwl3 wwl3 0 21f
-cw_wwl4 wwl4 0 21f
-cw_wwl5 wwl5 0 21f
-cw_wwl6 wwl6 0 21f
-cw_wwl7 wwl7 0 21f
+* wordline wire over the other 15 columns, about 2.4 fF a column as extracted
+cw_rwl_a0 rwl_a0 0 36f
+cw_rwl_a1 rwl_a1 0 36f
+cw_rwl_a2 rwl_a2 0 36f
+cw_rwl_a3 rwl_a3 0 36f
+cw_rwl_a4 rwl_a4 0 36f
+cw_rwl_a5 rwl_a5 0 36f
+cw_rwl_a6 rwl_a6 0 36f
+cw_rwl_a7 rwl_a7 0 36f
+cw_rwl_b0 rwl_b0 0 36f
+cw_rwl_b1 rwl_b1 0 36f
+cw_rwl_b2 rwl_b2 0 36f
+cw_rwl_b3 rwl_b3 0 36f
+cw_rwl_b4 rwl_b4 0 36f
+cw_rwl_b5 rwl_b5 0 36f
+cw_rwl_b6 rwl_b6 0 36f
+cw_rwl_b7 rwl_b7 0 36f
+cw_wwl0 wwl0 0 36f
+cw_wwl1 wwl1 0 36f
+cw_wwl2 wwl2 0 36f
+cw_wwl3 wwl3 0 36f
+cw_wwl4 wwl4 0 36f
+cw_wwl5 wwl5 0 36f
+cw_wwl6 wwl6 0 36f
+cw_wwl7 wwl7 0 36f
 
 * word 3 holds 0, every other word holds 1
 .ic v(xslice.xcell0.q)={vdd} v(xslice.xcell0.qb)=0

@@ -12,22 +12,20 @@ proc schematic_size {file device} {
     error "no w and l for $device in $file"
 }
 
-foreach {name file device} {
-    pull_up spice/barreg_bitcell.spice xpu_q
-    pull_down spice/barreg_bitcell.spice xpd_q
-    pass spice/barreg_bitcell.spice xpg_q
-    read_access spice/barreg_bitcell.spice xra_acc
-    read_data spice/barreg_bitcell.spice xra_dat
-    precharge spice/barreg_localbl.spice xpre
-    keeper_inv_p spice/barreg_localbl.spice xkinv_p
-    keeper_inv_n spice/barreg_localbl.spice xkinv_n
-    weak_keeper spice/barreg_localbl.spice xkeep
-    strong_enable spice/barreg_localbl.spice xsen
-    strong_keeper spice/barreg_localbl.spice xskeep
-    nand_p spice/barreg_slice.spice xna_p1
-    nand_n spice/barreg_slice.spice xna_n1
+set sizes [dict create]
+foreach {file devices} {
+    spice/barreg_bitcell.spice {xpu_q xpu_qb xpd_q xpd_qb xpg_q xpg_qb xra_acc xra_dat xrb_acc xrb_dat}
+    spice/barreg_localbl.spice {xpre xkinv_p xkinv_n xkeep xsen xskeep}
+    spice/barreg_slice.spice {xna_p1 xna_p2 xna_n1 xna_n2 xnb_p1 xnb_p2 xnb_n1 xnb_n2}
 } {
-    lassign [schematic_size $file $device] ${name}_w ${name}_l
+    foreach device $devices {
+        dict set sizes $device [schematic_size $file $device]
+    }
+}
+
+proc size {device} {
+    global sizes
+    return [dict get $sizes $device]
 }
 
 # column plan in um
@@ -448,7 +446,8 @@ proc strip_x {x0 items} {
             } elseif {$i == $count - 1} {
                 lappend result [expr {$x + 0.14}]
             } else {
-                lappend result [expr {$x + $width / 2.0}]
+                # centre on the 5 nm grid
+                lappend result [expr {$x + floor($width * 100.0) / 200.0}]
             }
             set x [expr {$x + $width}]
         } else {
@@ -503,7 +502,7 @@ proc draw_strip {kind x0 yc items pad_y} {
         } elseif {$i == $count - 1} {
             set left_x [expr {$x - 0.14}]
         } else {
-            set left_x [expr {$x - $width / 2.0}]
+            set left_x [expr {$x - floor($width * 100.0) / 200.0}]
         }
         set right_x [expr {$left_x + $width}]
         set step $x
@@ -529,14 +528,10 @@ proc via1_flat {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc mcon_only {x y {wide x}} {
+proc mcon_only {x y} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$wide eq "x"} {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    } else {
-        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    }
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
 # The mcon sits 0.03 um towards the track, so that the metal1 has its
@@ -560,12 +555,19 @@ proc line1_h {y x1 x2} {
 }
 
 # strips of the bit cell, the pull-up pair in the shared n-well at x = 0
-set pull_up_strip [list {q 1} [list qb $pull_up_w $pull_up_l B] {vdd 1} [list q $pull_up_w $pull_up_l T] {qb 1}]
-set port_b_strip [list {lbl_b 1} [list rwl_b $read_access_w $read_access_l B] {sb 0} \
-    [list q $read_data_w $read_data_l T] {vss 1} [list qb $pull_down_w $pull_down_l B] {q 1} \
-    [list wwl $pass_w $pass_l T] {wbl 1}]
-set port_a_strip [list {wblb 1} [list wwl $pass_w $pass_l T] {qb 1} [list q $pull_down_w $pull_down_l B] \
-    {vss 1} [list q $read_data_w $read_data_l B] {sa 0} [list rwl_a $read_access_w $read_access_l T] {lbl_a 1}]
+set pull_up_strip [list {q 1} [list qb {*}[size xpu_q] B] {vdd 1} [list q {*}[size xpu_qb] T] {qb 1}]
+set port_b_strip [list {lbl_b 1} [list rwl_b {*}[size xrb_acc] B] {sb 0} [list q {*}[size xrb_dat] T] \
+    {vss 1} [list qb {*}[size xpd_q] B] {q 1} [list wwl {*}[size xpg_q] T] {wbl 1}]
+set port_a_strip [list {wblb 1} [list wwl {*}[size xpg_qb] T] {qb 1} [list q {*}[size xpd_qb] B] \
+    {vss 1} [list q {*}[size xra_dat] B] {sa 0} [list rwl_a {*}[size xra_acc] T] {lbl_a 1}]
+
+# Gate pads sit 0.675 um either side of the diffusion centre, and need 0.25 um
+# of poly neck off the widest diffusion so that they clear the next gate's end.
+foreach item [concat $pull_up_strip $port_b_strip $port_a_strip] {
+    if {[llength $item] == 4 && [lindex $item 1] / 2.0 + 0.25 > 0.675 - 0.165 + 1e-6} {
+        error "bit cell: a [lindex $item 1] um device leaves no room for the gate pads at a $row_pitch um row pitch"
+    }
+}
 
 set pull_up_x0 0.18
 set well_edge [expr {[lindex [strip_x $pull_up_x0 $pull_up_strip] end] + 0.18}]
@@ -700,14 +702,13 @@ proc pin {name layer x1 y1 x2 y2 {index ""}} {
 
 # local bitline head of one port, all but the precharge in one row
 proc head_row {y port} {
-    global keeper_inv_p_w keeper_inv_p_l strong_enable_w strong_enable_l strong_keeper_w strong_keeper_l
-    global weak_keeper_w weak_keeper_l keeper_inv_n_w keeper_inv_n_l met2_x
+    global met2_x
     set specs [list \
-        [list kinv_p p $keeper_inv_p_w $keeper_inv_p_l lbl_$port kb_$port vdd] \
-        [list sen p $strong_enable_w $strong_enable_l slow_n vdd ks_$port] \
-        [list skeep p $strong_keeper_w $strong_keeper_l kb_$port ks_$port lbl_$port] \
-        [list keep p $weak_keeper_w $weak_keeper_l kb_$port lbl_$port vdd] \
-        [list kinv_n n $keeper_inv_n_w $keeper_inv_n_l lbl_$port kb_$port vss]]
+        [list kinv_p p {*}[size xkinv_p] lbl_$port kb_$port vdd] \
+        [list sen p {*}[size xsen] slow_n vdd ks_$port] \
+        [list skeep p {*}[size xskeep] kb_$port ks_$port lbl_$port] \
+        [list keep p {*}[size xkeep] kb_$port lbl_$port vdd] \
+        [list kinv_n n {*}[size xkinv_n] lbl_$port kb_$port vss]]
     set options [dict create up [list lbl_$port kb_$port slow_n] down {vdd vss} \
         met2 [dict filter $met2_x key lbl_$port slow_n vdd vss]]
     set row [draw_row $y $specs $options]
@@ -716,18 +717,18 @@ proc head_row {y port} {
 }
 
 proc precharge_row {y with_nand} {
-    global precharge_w precharge_l nand_n_w nand_n_l met2_x
+    global met2_x
     set specs [list \
-        [list pre_b p $precharge_w $precharge_l pre vdd lbl_b] \
-        [list pre_a p $precharge_w $precharge_l pre vdd lbl_a]]
+        [list pre_b p {*}[size xpre] pre vdd lbl_b] \
+        [list pre_a p {*}[size xpre] pre vdd lbl_a]]
     set up {lbl_a lbl_b pre}
     set down {vdd}
     if {$with_nand} {
         lappend specs \
-            [list nb_n1 n $nand_n_w $nand_n_l lbl_b nand_b nb] \
-            [list nb_n2 n $nand_n_w $nand_n_l far_b nb vss] \
-            [list na_n2 n $nand_n_w $nand_n_l far_a vss na] \
-            [list na_n1 n $nand_n_w $nand_n_l lbl_a na nand_a]
+            [list nb_n1 n {*}[size xnb_n1] lbl_b nand_b nb] \
+            [list nb_n2 n {*}[size xnb_n2] far_b nb vss] \
+            [list na_n2 n {*}[size xna_n2] far_a vss na] \
+            [list na_n1 n {*}[size xna_n1] lbl_a na nand_a]
         set up {far_a far_b lbl_b lbl_a pre}
         set down {vdd vss nand_a nand_b}
     }
@@ -738,12 +739,12 @@ proc precharge_row {y with_nand} {
 }
 
 proc nand_row {y} {
-    global nand_p_w nand_p_l met2_x
+    global met2_x
     set specs [list \
-        [list nb_p1 p $nand_p_w $nand_p_l lbl_b nand_b vdd] \
-        [list nb_p2 p $nand_p_w $nand_p_l far_b vdd nand_b] \
-        [list na_p2 p $nand_p_w $nand_p_l far_a nand_a vdd] \
-        [list na_p1 p $nand_p_w $nand_p_l lbl_a vdd nand_a]]
+        [list nb_p1 p {*}[size xnb_p1] lbl_b nand_b vdd] \
+        [list nb_p2 p {*}[size xnb_p2] far_b vdd nand_b] \
+        [list na_p2 p {*}[size xna_p2] far_a nand_a vdd] \
+        [list na_p1 p {*}[size xna_p1] lbl_a vdd nand_a]]
     set options [dict create up {lbl_b far_a far_b lbl_a} down {vdd nand_a nand_b} \
         met2 [dict filter $met2_x key vdd lbl_a lbl_b far_a far_b nand_a nand_b]]
     set row [draw_row $y $specs $options]
@@ -780,12 +781,13 @@ proc line_pin {name net y1 y2 index} {
 }
 
 # every device is generated before the top cells are opened
-foreach size [list [list p $precharge_w $precharge_l] [list p $keeper_inv_p_w $keeper_inv_p_l] \
-        [list n $keeper_inv_n_w $keeper_inv_n_l] [list p $weak_keeper_w $weak_keeper_l] \
-        [list p $strong_enable_w $strong_enable_l] [list p $strong_keeper_w $strong_keeper_l] \
-        [list p $nand_p_w $nand_p_l] [list n $nand_n_w $nand_n_l]] {
-    device {*}$size
+foreach device {xpre xkinv_p xkeep xsen xskeep xna_p1 xna_p2 xnb_p1 xnb_p2} {
+    device p {*}[size $device]
 }
+foreach device {xkinv_n xna_n1 xna_n2 xnb_n1 xnb_n2} {
+    device n {*}[size $device]
+}
+
 dict set met2_x slow_n 1.2
 dict set met2_x pre 1.63
 # a vss line between each local bitline and its far input
