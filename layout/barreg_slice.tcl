@@ -419,8 +419,8 @@ proc draw_row {y0 specs options} {
 
 # Strip of series devices on one diffusion. Items alternate terminals
 # {net contacted} and gates {net w l side}, side T or B for the gate pad.
-# Every gap between gates is 0.28 um, contacted or not, so pads on
-# neighbouring gates must alternate sides.
+# Gates are 0.28 um apart, contacted or not (0.325 um where the width
+# steps), so pads on neighbouring gates must alternate sides.
 proc terminal_width {items i} {
     set count [llength $items]
     if {$i == 0 || $i == $count - 1} {
