@@ -3,8 +3,8 @@ FF_PER_UM = 0.2
 
 # drawn read slice and half-column (make slice prints their sizes)
 COLUMN_UM = 6.555
-SLICE_UM = 31.94
-HALFCOL_UM = 26.355
+SLICE_UM = 30.74
+HALFCOL_UM = 25.555
 
 
 def bus(name, width):

@@ -707,10 +707,13 @@ proc head_row {y port} {
         [list kinv_p p {*}[size xkinv_p] lbl_$port kb_$port vdd] \
         [list sen p {*}[size xsen] slow_n vdd ks_$port] \
         [list skeep p {*}[size xskeep] kb_$port ks_$port lbl_$port] \
-        [list keep p {*}[size xkeep] kb_$port lbl_$port vdd] \
+        [list keep p {*}[size xkeep] kb_$port vdd lbl_$port] \
         [list kinv_n n {*}[size xkinv_n] lbl_$port kb_$port vss]]
-    set options [dict create up [list lbl_$port kb_$port slow_n] down {vdd vss} \
-        met2 [dict filter $met2_x key lbl_$port slow_n vdd vss]]
+
+    # vss from the line beside the nfet, so that vdd and vss share one track
+    set met2 [dict filter $met2_x key lbl_$port slow_n vdd]
+    dict set met2 vss [dict get $met2_x vss_a]
+    set options [dict create up [list lbl_$port kb_$port slow_n] down {vdd vss} met2 $met2]
     set row [draw_row $y $specs $options]
     rect nwell 0 $y [dict get $row well] [dict get $row top]
     return $row
@@ -743,8 +746,8 @@ proc nand_row {y} {
     set specs [list \
         [list nb_p1 p {*}[size xnb_p1] lbl_b nand_b vdd] \
         [list nb_p2 p {*}[size xnb_p2] far_b vdd nand_b] \
-        [list na_p2 p {*}[size xna_p2] far_a nand_a vdd] \
-        [list na_p1 p {*}[size xna_p1] lbl_a vdd nand_a]]
+        [list na_p2 p {*}[size xna_p2] far_a vdd nand_a] \
+        [list na_p1 p {*}[size xna_p1] lbl_a nand_a vdd]]
     set options [dict create up {lbl_b far_a far_b lbl_a} down {vdd nand_a nand_b} \
         met2 [dict filter $met2_x key vdd lbl_a lbl_b far_a far_b nand_a nand_b]]
     set row [draw_row $y $specs $options]
