@@ -616,6 +616,7 @@ proc bitcell {y0} {
         mcon_only $x $top
         line1_v $x $top $upper
     }
+    # both gates of q in port a's strip share one pad below it
     set left [lindex $pa 3]
     set right [lindex $pa 5]
     rect poly [expr {$left - 0.165}] [expr {$bottom - 0.165}] [expr {$right + 0.165}] [expr {$bottom + 0.165}]
@@ -633,7 +634,9 @@ proc bitcell {y0} {
         line1_v $x $bottom $lower
     }
 
-    # wordlines on metal3, with stacked vias down to the pads
+    # Wordlines on metal3, with stacked vias down to the pads. The metal2
+    # stubs sit over nodes that have no metal2 line, and the two pass gates
+    # share one pad bridged in poly over the gap between the strips.
     dict for {net offset} $wordline_y {
         set ty [expr {$y0 + $offset}]
         rect metal3 0 [expr {$ty - 0.165}] $slice_width [expr {$ty + 0.165}]
