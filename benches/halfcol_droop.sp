@@ -55,9 +55,9 @@ xhalf rwl_a0 rwl_a1 rwl_a2 rwl_a3 rwl_a4 rwl_a5 rwl_a6 rwl_a7 rwl_b0 rwl_b1 rwl_
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wbl wblb lbl_a lbl_b pre slow_n vdd vss barreg_halfcol
 
 * the mirrored neighbour's port a line, falling across the column boundary
-* (0.34 fF extracted from two half-columns side by side)
+* (0.22 fF extracted from two half-columns side by side)
 vneighbour neighbour 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 510n 0 510.1n {vdd})
-cneighbour lbl_a neighbour 0.34f
+cneighbour lbl_a neighbour 0.22f
 
 * far inputs of the slice's nand2s, at the slice's sizes, near inputs held high
 xfar_ap nand_a lbl_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.18 ad=0.464 as=0.464 pd=3.74 ps=3.74

@@ -59,10 +59,10 @@ xslice rwl_a0 rwl_a1 rwl_a2 rwl_a3 rwl_a4 rwl_a5 rwl_a6 rwl_a7 rwl_b0 rwl_b1 rwl
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wbl wblb lbl_a_far lbl_b_far pre slow_n nand_a nand_b vdd vss barreg_slice
 
 * The mirrored neighbour's port a line faces the held line across the column
-* boundary (0.41 fF extracted from two slices side by side). It falls together
+* boundary (0.29 fF extracted from two slices side by side). It falls together
 * with the far input, which no single read does, so the droop is a bound.
 vneighbour neighbour 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 510n 0 510.1n {vdd})
-cneighbour xslice.lbl_a neighbour 0.41f
+cneighbour xslice.lbl_a neighbour 0.29f
 
 * nand loads, about the gate of the global bitline pull-down
 xload_a nand_a 0 0 vddb vddb gbl_a sky130_fd_sc_hd__inv_1

@@ -601,10 +601,19 @@ proc bitcell {y0} {
 
     # supplies and bitlines to metal2
     foreach x [list [lindex $pu 2] [lindex $pb 0] [lindex $pb 4] [lindex $pb 8] \
-            [lindex $pa 0] [lindex $pa 4] [lindex $pa 8]] {
+            [lindex $pa 0] [lindex $pa 4]] {
         mcon_only $x $yc
         via1_flat $x $yc
     }
+
+    # lbl_a lands narrow, leaving room for a metal1 vss shield on the boundary
+    set x [lindex $pa 8]
+    rect locali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect metal1 [expr {$x - 0.13}] [expr {$yc - 0.16}] [expr {$x + 0.13}] [expr {$yc + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$yc - 0.16}] [expr {$x + 0.13}] [expr {$yc + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
+    rect metal1 [expr {$slice_width - 0.14}] $y0 $slice_width [expr {$y0 + $row_pitch}]
 
     # q on the upper track
     set sa_x [lindex $pa 6]
@@ -690,6 +699,8 @@ proc tap_row {y0 well_right {strap 0}} {
     }
     if {$strap} {
         rect metal2 [dict get $met2_x vss_a] [expr {$y - 0.14}] $slice_width [expr {$y + 0.14}]
+        rect metal1 [dict get $met2_x vss_a] [expr {$y - 0.115}] $slice_width [expr {$y + 0.115}]
+        rect metal1 [expr {$slice_width - 0.14}] $y0 $slice_width [expr {$y0 + 0.9}]
     }
     return [expr {$y0 + 0.9}]
 }
