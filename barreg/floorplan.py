@@ -2,10 +2,12 @@ WORDS, BITS = 16, 16
 FF_PER_UM = 0.2
 
 # drawn pitches: make slice and make column print them
-COLUMN_UM = 10.6
-SLICE_UM = 27.255
-HALFCOL_UM = 27.255
-PERIPHERY_UM = 12.0
+COLUMN_UM = 6.555
+SLICE_UM = 30.74
+HALFCOL_UM = 25.555
+
+# read band between half-column and slice: two global bitlines and two output latches
+PERIPHERY_UM = 30.73
 
 # wire that no drawn block holds, in um
 ARRAY_CONTROL_STUB_UM = 50

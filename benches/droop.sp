@@ -64,8 +64,14 @@ xlata sense_a lat lat_n rdata_a vdd vss barreg_outlatch
 xlatb sense_b lat lat_n rdata_b vdd vss barreg_outlatch
 xwdrv wbit wbl wblb vdd vss barreg_wdriver
 
-* wire loads as in the macro, the slice rows with the other 15 columns' share, and none inside the slice,
-* whose extracted netlist holds its own
+* The mirrored neighbour's port a line faces the held line across the column boundary, 0.29 fF
+* extracted from two slices side by side, and falls as it reads a 1 early in the phase.
+v_neighbour neighbour_src 0 pwl(0 {vdd} 11n {vdd} 11.1n 0)
+xdrv_neighbour neighbour_src neighbour vddb bench_input
+cneighbour xslice.lbl_a neighbour 0.29f
+
+* wire loads as in the macro, the rows with the other 15 columns' share, and none inside the drawn
+* blocks, whose extracted netlists hold their own
 cw_rwl_a0 rwl_a0 vss {c_row}
 cw_rwl_a1 rwl_a1 vss {c_row}
 cw_rwl_a2 rwl_a2 vss {c_row}

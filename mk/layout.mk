@@ -1,18 +1,22 @@
 LAYOUT_MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = build/layout/barreg_slice.gds build/layout/barreg_halfcol.gds
 
 .PHONY: slice
-slice: build/layout/barreg_slice.gds
+slice: $(LAYOUT_CELLS)
 
-# magic reads commands from stdin once the script stops, so a script error ends
-# at /dev/null and leaves no GDS behind
-build/layout/barreg_slice.gds: layout/barreg_slice.tcl mk/layout.mk
+# One script draws both cells, with device sizes read from the schematic. magic
+# reads commands from stdin once the script stops, so a script error ends at
+# /dev/null and leaves no GDS behind.
+$(LAYOUT_CELLS) &: layout/barreg_slice.tcl mk/layout.mk spice/barreg_bitcell.spice spice/barreg_localbl.spice spice/barreg_slice.spice
 	@test -n "$(PDK_ROOT)" || { echo "slice: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(LAYOUT_MAGICRC)" || { echo "slice: missing $(LAYOUT_MAGICRC)" >&2; exit 1; }
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $(LAYOUT_CELLS)
 	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/barreg_slice.tcl </dev/null >build/layout/barreg_slice.log 2>&1
-	@test -s $@ || { tail -20 build/layout/barreg_slice.log >&2; echo "slice: magic wrote no $@" >&2; exit 1; }
-	@grep '^barreg_slice:' build/layout/barreg_slice.log
+	@for gds in $(LAYOUT_CELLS); do \
+	    test -s $$gds || { tail -20 build/layout/barreg_slice.log >&2; echo "slice: magic wrote no $$gds" >&2; exit 1; }; \
+	done
+	@grep -E '^barreg_(slice|halfcol):' build/layout/barreg_slice.log
 
 COLUMN_BLOCKS := barreg_globalbl barreg_outlatch barreg_wdriver
 COLUMN_GDS := $(COLUMN_BLOCKS:%=build/layout/%.gds)
