@@ -92,9 +92,10 @@ def access(name, period_ps, slow):
     # word 7 is overwritten in the cycle that reads it, so the deck can time the write wordline against the read
     cycles[1] = Cycle(7, 7, 7, 0, True)
 
-    # port b reads 1s in two cycles running, where its outputs dip as the latch opens on a precharged
+    # a fifth fast cycle reads the 1s again, where the outputs dip as the latch opens on a precharged
     # global bitline, so the deck times the output hold
-    cycles[0] = Cycle(0, 15)
+    if not slow:
+        cycles.append(Cycle(15, 15))
     return Bench(name, period_ps, slow, preload, cycles)
 
 
