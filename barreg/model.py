@@ -66,17 +66,19 @@ class Surface:
         return Curve(self.volts, self.at(self.volts, gate))
 
 
-def driven_fall(capacitance, current, gate_times, gate_volts, v_start, v_end, step=0.5e-12):
+def driven_fall(capacitance, current, gate_times, gate_volts, v_start, v_end, step=0.5e-12, limit=None):
     """A node falling from v_start while its pull-down's gate follows a waveform.
 
     C(V) dV/dt = -I(V, Vg(t)), with I the net current out of the node (a Surface, or a
     function of V and Vg). Returns the time at which the node reaches v_end and the
     node's waveform up to then; the gate holds its last value after its waveform ends.
+    A node still above v_end at limit (by default 50 ns after the gate's waveform) fails.
     """
     times = [gate_times[0]]
     volts = [v_start]
     t, v = gate_times[0], v_start
-    limit = gate_times[-1] + 50e-9
+    if limit is None:
+        limit = gate_times[-1] + 50e-9
     while v > v_end:
         gate = float(np.interp(t, gate_times, gate_volts))
         pull = current.at(v, gate) if isinstance(current, Surface) else current(v, gate)
@@ -144,29 +146,62 @@ class ReadPath:
     edge_time: float = 0.0         # seconds over which that charge arrives
     stages: dict = field(default_factory=dict)
 
-    def keeper_current(self, mode, volts):
+    def keeper_current(self, mode, volts, strong_share=1.0):
         current = self.weak_keeper_current.at(volts)
         if mode == "slow":
-            current = current + self.strong_keeper_current.at(volts)
+            current = current + strong_share * self.strong_keeper_current.at(volts)
         return current
+
+    def local_fall(self, mode, v_end, strong_share=1.0, limit=None, step=0.5e-12):
+        wordline = self.wordline[mode]
+        grid = self.stack_current.volts
+        keepers = self.keeper_current(mode, grid, strong_share)
+
+        def net(volts, gate):
+            return self.stack_current.at(volts, gate) - np.interp(volts, grid, keepers)
+
+        return driven_fall(self.lbl_capacitance, net, wordline.times, wordline.volts, self.vdd, v_end, step, limit)
 
     def local_bitline(self, mode):
         """Wordline at vdd/2 to the local bitline at the nand2 threshold, and the line's waveform.
 
         C_lbl(V) dV/dt = -(I_stack(V, V_wl(t)) - I_keep(V))
         """
-        wordline = self.wordline[mode]
-        start = wordline.crossing(self.vdd / 2, rising=True)
-
-        def net(volts, gate):
-            return self.stack_current.at(volts, gate) - self.keeper_current(mode, volts)
-
-        crossed, times, volts = driven_fall(self.lbl_capacitance, net, wordline.times, wordline.volts,
-                                            self.vdd, self.nand_threshold)
+        start = self.wordline[mode].crossing(self.vdd / 2, rising=True)
+        crossed, _, _ = self.local_fall(mode, self.nand_threshold)
         # carry the waveform on down to a tenth of the supply for the nand2's input
-        _, tail_times, tail_volts = driven_fall(self.lbl_capacitance, net, wordline.times, wordline.volts,
-                                                self.vdd, 0.1 * self.vdd)
+        _, tail_times, tail_volts = self.local_fall(mode, 0.1 * self.vdd)
         return crossed - start, Waveform(tail_times - crossed, tail_volts)
+
+    def keeper_stop(self):
+        """The multiple of the strong keeper's current at which a slow read stops with the wordline on."""
+        volts = self.stack_current.volts
+        volts = volts[volts >= self.nand_threshold]
+        strong = self.strong_keeper_current.at(volts)
+        held = strong > 0
+        if not np.any(held):
+            raise ModelError("the strong keeper holds no current above the nand2 threshold")
+        left = self.stack_current.at(volts, self.stack_current.gates[-1]) - self.weak_keeper_current.at(volts)
+        return float(np.min(left[held] / strong[held]))
+
+    def keeper_headroom(self, budget, iterations=14):
+        """The multiple of the strong keeper's current at which the slow-mode local bitline stage takes budget."""
+        start = self.wordline["slow"].crossing(self.vdd / 2, rising=True)
+
+        def meets(share):
+            try:
+                self.local_fall("slow", self.nand_threshold, share, start + budget, step=2e-12)
+            except ModelError:
+                return False
+            return True
+
+        if not meets(0.0):
+            return 0.0
+        low, high = 0.0, self.keeper_stop()
+        for _ in range(iterations):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if meets(middle) else (low, middle)
+        return 0.5 * (low + high)
 
     def global_bitline(self, mode):
         """nand2 output at vdd/2 to the global bitline at the sense threshold.

@@ -23,6 +23,7 @@ RAMP = 100e-12
 DROOP_EVALUATE = 500e-9
 DROOP_TABLE_END = 10e-6
 NGSPICE_SECONDS = 600
+SLOW_LBL_BUDGET = 4.0e-9
 
 
 def wire_ff(length_um):
@@ -348,6 +349,7 @@ def periphery_deck(nets, vdd):
 
 
 NAND_START = 2e-9
+OUTPUT_VECTORS = [("x", ".lbl_a"), ("x", "_nand_a"), ("gbl_", ""), ("pin_", "")]
 
 
 def output_deck(nets, vdd, lbl_waves):
@@ -369,7 +371,7 @@ def output_deck(nets, vdd, lbl_waves):
                   f"xload_{mode} pin_{mode} 0 0 vddb vddb pin_{mode}_load sky130_fd_sc_hd__inv_2",
                   f"cload_{mode} pin_{mode} 0 10f", ""]
     lines += [".options trtol=1", f".tran 2p {NAND_START + 4e-9:.4g} 0 10p uic", ""]
-    vectors = " ".join(f"v(x{mode}.lbl_a) v(x{mode}_nand_a) v(gbl_{mode}) v(pin_{mode})" for mode in lbl_waves)
+    vectors = " ".join(f"v({prefix}{mode}{suffix})" for mode in lbl_waves for prefix, suffix in OUTPUT_VECTORS)
     analyses = ["run", f"wrdata output.dat {vectors}"]
     return "\n".join(lines + control(analyses)) + "\n"
 
@@ -378,6 +380,7 @@ def output_deck(nets, vdd, lbl_waves):
 
 REFERENCE_EDGES = [2e-9, 12e-9, 22e-9]     # cycles 1 and 2 fast, cycle 3 slow
 REFERENCE_HIGH = [5e-9, 5e-9, 10e-9]
+REFERENCE_VECTORS = ["clk", "rdata_a", "rdata_b", "rwl_a7", "xslice.lbl_a", "nand_a", "gbla"]
 
 
 def reference_deck(nets, vdd):
@@ -416,8 +419,7 @@ def reference_deck(nets, vdd):
     lines += cell_preload(nets, "xslice", {WORD}) + schematic_preload("xhalf", set())
     lines += timing_preset() + [""]
     lines += ["* the read timing is converged in the time step", ".options trtol=1", f".tran 5p {stop:.4g} 0 20p uic", ""]
-    analyses = ["run", "wrdata reference.dat v(clk) v(rdata_a) v(rdata_b) v(ren_a) v(rwl_a7) v(xslice.lbl_a) "
-                "v(nand_a) v(gbla) v(lat)"]
+    analyses = ["run", "wrdata reference.dat " + " ".join(f"v({name})" for name in REFERENCE_VECTORS + ["ren_a", "lat"])]
     return "\n".join(lines + control(analyses)) + "\n"
 
 
@@ -466,8 +468,8 @@ def echoed(log, label, width):
     return np.array(rows)
 
 
-def swept(folder, name, node, source):
-    data = read_wrdata(Path(folder) / name)
+def swept(folder, name, node, source, *others):
+    data = read_wrdata(Path(folder) / name, [node, f"i({source})", *others])
     volts = np.array(data[node])
     # the circuit's pull on the line: current out of the forcing source's positive node
     return volts, -np.array(data[f"i({source})"]), data
@@ -488,10 +490,14 @@ def surface(volts, gates, values):
 
 
 def first_crossing(times, values, level, rising, after):
+    """The first crossing of level after a time, which must go the way that rising asks."""
+    way = "rising" if rising else "falling"
     for time, up in crossings(times, values, level):
-        if time > after and up == rising:
+        if time > after:
+            if up != rising:
+                raise InputError(f"a crossing of {level:.3g} at {time * 1e9:.3f} ns goes the wrong way for a {way} one")
             return time
-    raise InputError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after * 1e9:.3f} ns")
+    raise InputError(f"no {way} crossing of {level:.3g} after {after * 1e9:.3f} ns")
 
 
 def last_crossing(times, values, level, after, before):
@@ -503,11 +509,11 @@ def last_crossing(times, values, level, after, before):
 
 def block_parameters(folder, nets, vdd, log):
     """The model's currents, capacitances and thresholds from the static block simulation."""
-    volts, pull_fast, read = swept(folder, "read_fast.dat", "xr.lbl_a", "vfr")
+    volts, pull_fast, read = swept(folder, "read_fast.dat", "xr.lbl_a", "vfr", "rwl", "xr_nand_a")
     gates = np.array(read["rwl"])
-    slow_volts, pull_slow, slow = swept(folder, "read_slow.dat", "xr.lbl_a", "vfr")
+    slow_volts, pull_slow, slow = swept(folder, "read_slow.dat", "xr.lbl_a", "vfr", "rwl")
     hold_volts, pull_hold, _ = swept(folder, "hold_slow.dat", "xh.lbl_a", "vfh")
-    gbl_volts, pull_gbl, glob = swept(folder, "global.dat", "gbl_g", "vfg")
+    gbl_volts, pull_gbl, glob = swept(folder, "global.dat", "gbl_g", "vfg", "nand_g", "sense_g")
 
     fast_surface = surface(volts, gates, pull_fast)
     slow_surface = surface(slow_volts, np.array(slow["rwl"]), pull_slow)
@@ -537,7 +543,7 @@ def block_parameters(folder, nets, vdd, log):
 
 def edge_parameters(folder):
     """Charge drawn from a held line at the start of eval, and the time over which 80% of it arrives."""
-    wave = read_wrdata(Path(folder) / "edge.dat")
+    wave = read_wrdata(Path(folder) / "edge.dat", ["time", "i(vfe)"])
     times = np.array(wave["time"])
     # the source's current out of its positive node is the charge the line gives up
     drawn = -np.array(wave["i(vfe)"])
@@ -545,13 +551,20 @@ def edge_parameters(folder):
     total = charge[-1]
     if not total > 0:
         raise InputError(f"the held line gave up no charge at the edge ({total:.3g} C)")
-    early = times[np.searchsorted(charge, 0.1 * total)]
-    late = times[np.searchsorted(charge, 0.9 * total)]
+    early, late = (first_reached(times, charge, share * total) for share in (0.1, 0.9))
     return total, max(late - early, 1e-12) / 0.8
 
 
+def first_reached(times, values, level):
+    index = int(np.argmax(values >= level))
+    if index == 0:
+        raise InputError(f"{level:.3g} is reached at the first point")
+    before, after = values[index - 1], values[index]
+    return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+
+
 def periphery_parameters(folder, vdd):
-    wave = read_wrdata(Path(folder) / "periphery.dat")
+    wave = read_wrdata(Path(folder) / "periphery.dat", ["time", "clk", "ren_a", "rwl_a7", "wen"])
     times, half = np.array(wave["time"]), vdd / 2
     clock, wordline = {}, {}
     for mode, edge in STAGE_EDGES.items():
@@ -571,7 +584,8 @@ def periphery_parameters(folder, vdd):
 
 
 def output_parameters(folder, vdd, nand_threshold, sense_threshold, modes):
-    wave = read_wrdata(Path(folder) / "output.dat")
+    names = [f"{prefix}{mode}{suffix}" for mode in modes for prefix, suffix in OUTPUT_VECTORS]
+    wave = read_wrdata(Path(folder) / "output.dat", ["time", *names])
     times, half = np.array(wave["time"]), vdd / 2
     found = {}
     for mode in modes:
@@ -584,20 +598,32 @@ def output_parameters(folder, vdd, nand_threshold, sense_threshold, modes):
     return found
 
 
-def reference_figures(folder, vdd):
-    wave = read_wrdata(Path(folder) / "reference.dat")
+def reference_figures(folder, vdd, nand_threshold, sense_threshold):
+    """Access in each cycle of the reference, and its local and global bitline stages in the second."""
+    wave = read_wrdata(Path(folder) / "reference.dat", ["time", *REFERENCE_VECTORS])
     times, half = wave["time"], vdd / 2
     rises = [first_crossing(times, wave["clk"], half, True, edge - 1e-9) for edge in REFERENCE_EDGES]
     ends = rises[1:] + [times[-1]]
     access = []
     for rise, end in zip(rises, ends):
-        settled = last_crossing(times, wave["rdata_a"], half, rise, end)
-        if value_at(times, wave["rdata_a"], end - 50e-12) < half:
-            raise InputError(f"the reference read a 0 in the cycle from {rise * 1e9:.3f} ns")
-        access.append(settled - rise)
+        read_one = value_at(times, wave["rdata_a"], end - 50e-12) > half
+        access.append(last_crossing(times, wave["rdata_a"], half, rise, end) - rise if read_one else None)
+    if None in access[:2]:
+        raise InputError("the reference read a 0 in a fast cycle")
     # port b reads a 0 in cycle 2 after a 1 in cycle 1: its first crossing is the earliest output change
     change = first_crossing(times, wave["rdata_b"], half, False, rises[1]) - rises[1]
-    return dict(fast=access[1], fast_first=access[0], slow=access[2], change=change)
+    wordline = first_crossing(times, wave["rwl_a7"], half, True, rises[1])
+    lbl = first_crossing(times, wave["xslice.lbl_a"], nand_threshold, False, wordline)
+    nand = first_crossing(times, wave["nand_a"], half, True, wordline)
+    gbl = first_crossing(times, wave["gbla"], sense_threshold, False, nand)
+    return dict(fast=access[1], fast_first=access[0], slow=access[2], change=change,
+                lbl_stage=lbl - wordline, gbl_stage=gbl - nand)
+
+
+def stage_errors(stages, reference):
+    """The modelled stages of a fast read against the same stages of the reference, in percent."""
+    return dict(lbl_stage_error_pct=error_pct(stages["local_bitline"], reference["lbl_stage"]),
+                gbl_stage_error_pct=error_pct(stages["global_bitline"], reference["gbl_stage"]))
 
 
 def write_droop_table(path, times, droops):
@@ -634,7 +660,11 @@ def model(folder, nets, vdd, log):
                     sense_threshold=blocks["sense_threshold"], hold_current=blocks["hold_current"],
                     edge_charge=blocks["edge_charge"], edge_time=blocks["edge_time"])
     # the nand2 and what follows it see the local bitline that the model gives
-    waves = {mode: path.local_bitline(mode)[1] for mode in ("fast", "slow")}
+    waves = {"fast": path.local_bitline("fast")[1]}
+    try:
+        waves["slow"] = path.local_bitline("slow")[1]
+    except ModelError as error:
+        print(f"slow-mode read: {error}")
     run_ngspice(folder, "model_output", output_deck(nets, vdd, waves))
     back = output_parameters(folder, vdd, blocks["nand_threshold"], blocks["sense_threshold"], waves)
     for mode, found in back.items():
@@ -653,44 +683,61 @@ def main(argv=None):
         print(f"slice netlist: {'extracted by Magic' if nets.extracted else 'schematic'}")
         log = run_ngspice(folder, "model_blocks", dc_deck(nets, args.vdd))
         path, blocks, front, back = model(folder, nets, args.vdd, log)
-        fast, slow = path.access("fast"), path.access("slow")
+        fast = path.access("fast")
+        slow = path.access("slow") if "slow" in back else None
+        headroom, stop = path.keeper_headroom(SLOW_LBL_BUDGET), path.keeper_stop()
         times, droops = path.droop(DROOP_TABLE_END)
         droop = float(droops[times <= DROOP_EVALUATE * 1.0001].max())
         write_droop_table(folder / "droop.csv", times, droops)
         reference = None
         if not args.no_reference:
             run_ngspice(folder, "model_reference", reference_deck(nets, args.vdd))
-            reference = reference_figures(folder, args.vdd)
+            reference = reference_figures(folder, args.vdd, blocks["nand_threshold"], blocks["sense_threshold"])
     except (BenchError, InputError, ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     half = args.vdd / 2
     print("stages (ns), fast and slow mode:")
-    for name in path.stages["fast"]:
-        print(f"  {name:20s} {path.stages['fast'][name] * 1e9:7.4f} {path.stages['slow'][name] * 1e9:7.4f}")
+    for name, fast_stage in path.stages["fast"].items():
+        slow_stage = f"{path.stages['slow'][name] * 1e9:7.4f}" if slow else "      -"
+        print(f"  {name:20s} {fast_stage * 1e9:7.4f} {slow_stage}")
     print(f"  global bitline as simulated from the nand2: {back['fast']['simulated_gbl'] * 1e9:.4f} ns fast")
+    if reference:
+        print(f"  reference, fast: local bitline {reference['lbl_stage'] * 1e9:.4f} ns, "
+              f"global bitline {reference['gbl_stage'] * 1e9:.4f} ns")
     print(f"  lbl {blocks['lbl_capacitance'].at(args.vdd) * 1e15:.2f} fF at vdd, gbl {blocks['gbl_capacitance'].at(args.vdd) * 1e15:.2f} fF; "
           f"stack {blocks['stack_current'].at(half, args.vdd) * 1e6:.2f} uA, weak keeper {blocks['weak_keeper_current'].at(half) * 1e6:.2f} uA, "
           f"strong keeper {blocks['strong_keeper_current'].at(half) * 1e6:.2f} uA at vdd/2")
     print(f"  nand2 threshold {blocks['nand_threshold']:.3f} V, sense threshold {blocks['sense_threshold']:.3f} V, "
           f"edge charge {blocks['edge_charge'] * 1e15:.3f} fC over {blocks['edge_time'] * 1e9:.3f} ns")
     print(f"access_ns = {fast * 1e9:.4f}")
-    print(f"access_slow_ns = {slow * 1e9:.4f}")
+    if slow:
+        print(f"access_slow_ns = {slow * 1e9:.4f}")
     print(f"droop_mv = {droop * 1e3:.3f}")
     print(f"eval_end_ns = {front['eval_end'] * 1e9:.4f}")
     print(f"write_end_ns = {front['write_end'] * 1e9:.4f}")
     # a 50% duty cycle: the high phase holds the evaluation (fast) or the whole read (slow), the low
     # phase the write pulse
     print(f"fmax_fast_mhz = {1e-6 / (2 * max(front['eval_end'], front['write_end'])):.1f}")
-    print(f"fmax_slow_mhz = {1e-6 / (2 * max(slow, front['write_end'])):.1f}")
+    if slow:
+        print(f"fmax_slow_mhz = {1e-6 / (2 * max(slow, front['write_end'])):.1f}")
+    # multiples of the strong keeper's current: at the stage budget of a slow read, and where it stops
+    print(f"keeper_headroom = {headroom:.4f}")
+    print(f"keeper_stop = {stop:.4f}")
     if reference:
         print(f"reference_access_ns = {reference['fast'] * 1e9:.4f}")
-        print(f"reference_access_slow_ns = {reference['slow'] * 1e9:.4f}")
+        if reference["slow"] is not None:
+            print(f"reference_access_slow_ns = {reference['slow'] * 1e9:.4f}")
+        else:
+            print("reference: the slow-mode read returns 0")
         print(f"reference_first_cycle_ns = {reference['fast_first'] * 1e9:.4f}")
         print(f"reference_output_change_ns = {reference['change'] * 1e9:.4f}")
         print(f"access_error_pct = {error_pct(fast, reference['fast']):.3f}")
-        print(f"access_slow_error_pct = {error_pct(slow, reference['slow']):.3f}")
+        if slow and reference["slow"] is not None:
+            print(f"access_slow_error_pct = {error_pct(slow, reference['slow']):.3f}")
+        for name, value in stage_errors(path.stages["fast"], reference).items():
+            print(f"{name} = {value:.3f}")
     return 0
 
 
