@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -122,6 +124,26 @@ def test_the_strong_keeper_slows_only_slow_mode():
     assert slow - fast == pytest.approx(0.45e-9 + 0.05e-9, abs=5e-12)
 
 
+def test_keeper_stop_is_where_the_stack_no_longer_wins():
+    # 20 uA of stack against 10 uA of strong keeper
+    assert read_path().keeper_stop() == pytest.approx(2.0)
+
+
+def test_keeper_headroom_to_the_stage_budget():
+    # 10 fF through 0.9 V in 1 ns takes 9 uA net, so 11 uA of the 20 uA stack may go to the strong keeper
+    assert read_path().keeper_headroom(1e-9) == pytest.approx(1.1, rel=5e-3)
+
+
+def test_a_keeper_that_stops_the_read_has_headroom_under_one():
+    path = read_path()
+    path.strong_keeper_current = flat(25e-6)
+    assert path.keeper_stop() == pytest.approx(0.8)
+    assert path.keeper_headroom(1e-9) == pytest.approx(0.44, rel=5e-3)
+    with pytest.raises(ModelError, match="stops falling"):
+        path.local_bitline("slow")
+    assert path.local_bitline("fast")[0] == pytest.approx(0.45e-9, abs=5e-12)
+
+
 def test_error_pct_in_both_orders():
     assert error_pct(1.1, 1.0) == pytest.approx(10.0)
     assert error_pct(0.9, 1.0) == pytest.approx(10.0)
@@ -211,3 +233,48 @@ def test_a_netlist_with_two_slices_fails(tmp_path):
                      "* barreg_slice\n.subckt barreg_slice a b\n.ends\n")
     with pytest.raises(model_bench.BenchError, match="exactly once"):
         model_bench.netlists(tmp_path, tmp_path / "header.spice", cells)
+
+
+# planted slips in the model's own physics, on the inputs of a model run at tt on the extracted slice
+
+CASE = json.loads((Path(__file__).parent / "cases" / "model_stages_tt.json").read_text())
+
+
+def case_path(stack=1.0, lbl_capacitance=1.0, pulldown=1.0, gbl_capacitance=1.0):
+    def curve(name, scale=1.0):
+        return Curve(CASE[name]["volts"], np.array(CASE[name]["values"]) * scale)
+
+    def surface(name, scale):
+        return Surface(CASE[name]["volts"], CASE[name]["gates"], np.array(CASE[name]["values"]) * scale)
+
+    def wave(name):
+        return Waveform(np.array(CASE[name]["times"]), np.array(CASE[name]["volts"]))
+
+    return ReadPath(
+        vdd=CASE["vdd"], clock_to_enable={}, enable_to_wordline=0.0, wordline={"fast": wave("wordline")},
+        lbl_capacitance=curve("lbl_capacitance", lbl_capacitance), stack_current=surface("stack_current", stack),
+        weak_keeper_current=curve("weak_keeper_current"), strong_keeper_current=curve("weak_keeper_current", 0.0),
+        nand_threshold=CASE["nand_threshold"], gbl_capacitance=curve("gbl_capacitance", gbl_capacitance),
+        pulldown_current=surface("pulldown_current", pulldown), sense_threshold=CASE["sense_threshold"],
+        nand_output={"fast": wave("nand_output")})
+
+
+def stage_errors(path):
+    stages = {"local_bitline": path.local_bitline("fast")[0], "global_bitline": path.global_bitline("fast")}
+    return model_bench.stage_errors(stages, CASE["reference"])
+
+
+def test_the_case_meets_the_stage_rows():
+    errors = stage_errors(case_path())
+    assert errors["lbl_stage_error_pct"] < 15
+    assert errors["gbl_stage_error_pct"] < 15
+
+
+@pytest.mark.parametrize("slip", [dict(stack=2.0), dict(lbl_capacitance=0.5), dict(lbl_capacitance=2.0)])
+def test_a_slip_in_the_local_bitline_fails_its_row(slip):
+    assert stage_errors(case_path(**slip))["lbl_stage_error_pct"] > 15
+
+
+@pytest.mark.parametrize("slip", [dict(pulldown=2.0), dict(gbl_capacitance=2.0)])
+def test_a_slip_in_the_global_bitline_fails_its_row(slip):
+    assert stage_errors(case_path(**slip))["gbl_stage_error_pct"] > 15
