@@ -200,14 +200,14 @@ def test_edge_charge_and_time(tmp_path):
     # 2 uA for 1 ns: 2 fC, of which the middle 80% arrives in 0.8 ns
     edge_wave(tmp_path / "edge.dat", 2.0)
     charge, time = edge_parameters(tmp_path)
-    assert charge == pytest.approx(2e-15, rel=1e-3)
+    assert charge == pytest.approx(2e-15, rel=1e-3, abs=0)
     assert time == pytest.approx(1.0 * NS, rel=1e-3)
 
 
 def test_edge_time_follows_the_pulse(tmp_path):
     edge_wave(tmp_path / "edge.dat", 1.0, start=1.0, stop=1.5)
     charge, time = edge_parameters(tmp_path)
-    assert charge == pytest.approx(0.5e-15, rel=1e-3)
+    assert charge == pytest.approx(0.5e-15, rel=1e-3, abs=0)
     assert time == pytest.approx(0.5 * NS, rel=1e-3)
 
 
@@ -218,7 +218,7 @@ def test_edge_time_follows_the_first_arrival(tmp_path):
     write_wave(tmp_path / "edge.dat", {"i(vfe)": ramps, "e_rwl_a": signal(False, edge(1.0 * NS, True))},
                stop=3 * NS)
     charge, time = edge_parameters(tmp_path)
-    assert charge == pytest.approx(2e-15, rel=1e-3)
+    assert charge == pytest.approx(2e-15, rel=1e-3, abs=0)
     assert time == pytest.approx(1.0 * NS, rel=1e-3)
 
 
@@ -291,9 +291,9 @@ def test_block_parameters(tmp_path):
     assert found["pulldown_current"].at(0.9, VDD) == pytest.approx(30e-6, rel=1e-6)
     assert found["nand_threshold"] == pytest.approx(NAND_THRESHOLD, abs=1e-6)
     assert found["sense_threshold"] == pytest.approx(SENSE_THRESHOLD, abs=1e-6)
-    assert found["lbl_capacitance"].at(VDD) == pytest.approx(21.8e-15, rel=1e-6)
-    assert found["gbl_capacitance"].at(0.9) == pytest.approx(10e-15, rel=1e-6)
-    assert found["edge_charge"] == pytest.approx(2e-15, rel=1e-3)
+    assert found["lbl_capacitance"].at(VDD) == pytest.approx(21.8e-15, rel=1e-6, abs=0)
+    assert found["gbl_capacitance"].at(0.9) == pytest.approx(10e-15, rel=1e-6, abs=0)
+    assert found["edge_charge"] == pytest.approx(2e-15, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("name", ["read_fast.dat", "read_slow.dat", "hold_slow.dat", "global.dat", "edge.dat"])
@@ -320,7 +320,7 @@ def test_block_parameters_without_capacitances_fail(tmp_path):
 
 # the transistor reference
 
-def reference_wave(path, access, lbl=(0.29, 0.31), gbl=(0.07, 0.075), slow_reads_one=True):
+def reference_wave(path, access, lbl=(0.29, 0.31), gbl=(0.07, 0.075), reads_one=(True, True, True)):
     """Three cycles as the reference deck runs them; access, lbl and gbl in ns for each fast cycle."""
     rises = [edge / NS for edge in model_bench.REFERENCE_EDGES]
     highs = [high / NS for high in model_bench.REFERENCE_HIGH]
@@ -336,9 +336,10 @@ def reference_wave(path, access, lbl=(0.29, 0.31), gbl=(0.07, 0.075), slow_reads
         columns["nand_a"] += edge(nand * NS, True) + edge((rise + 3.6) * NS, False)
         columns["gbla"] += edge((nand + (gbl + (0.1,))[cycle]) * NS, False, SENSE_THRESHOLD) + \
             edge((rise + 4.0) * NS, True)
-        # the output dips as the latch opens on the precharged line, then settles at 1
-        columns["rdata_a"] += edge((rise + 0.4) * NS, False)
-        if cycle < 2 or slow_reads_one:
+        # a high output dips as the latch opens on the precharged line
+        if cycle > 0 and reads_one[cycle - 1]:
+            columns["rdata_a"] += edge((rise + 0.4) * NS, False)
+        if reads_one[cycle]:
             columns["rdata_a"] += edge((rise + access[cycle]) * NS, True)
     columns["rdata_b"] = signal(False, edge((rises[0] + 1.3) * NS, True), edge((rises[1] + 0.95) * NS, False))
     for name in columns:
@@ -365,10 +366,17 @@ def test_reference_stages_are_the_second_cycle(tmp_path, lbl, gbl):
 
 
 def test_a_slow_read_of_0_leaves_no_slow_access(tmp_path):
-    reference_wave(tmp_path / "reference.dat", (1.4, 1.5, 1.7), slow_reads_one=False)
+    reference_wave(tmp_path / "reference.dat", (1.4, 1.5, 1.7), reads_one=(True, True, False))
     found = reference_figures(tmp_path, VDD, NAND_THRESHOLD, SENSE_THRESHOLD)
     assert found["slow"] is None
     assert found["fast"] == pytest.approx(1.5 * NS, abs=1e-13)
+
+
+@pytest.mark.parametrize("reads_one", [(False, True, True), (True, False, True)])
+def test_a_fast_read_of_0_fails(tmp_path, reads_one):
+    reference_wave(tmp_path / "reference.dat", (1.4, 1.5, 1.7), reads_one=reads_one)
+    with pytest.raises(InputError, match="fast cycle"):
+        reference_figures(tmp_path, VDD, NAND_THRESHOLD, SENSE_THRESHOLD)
 
 
 @pytest.mark.parametrize("column", ["v(gbla)", "v(nand_a)", "v(xslice.lbl_a)", "v(rwl_a7)", "v(rdata_b)"])
