@@ -552,15 +552,17 @@ def edge_parameters(folder):
     if not total > 0:
         raise InputError(f"the held line gave up no charge at the edge ({total:.3g} C)")
     # the line takes some of the charge back after its first arrival, so the cumulative charge is not
-    # monotonic: each share is timed where it is first reached, as the dip follows that arrival
-    early, late = (first_reached(times, charge, share * total) for share in (0.1, 0.9))
+    # monotonic: each share is timed where the charge last rises through it, which agrees best with
+    # the droop bench
+    early, late = (settled(times, charge, share * total) for share in (0.1, 0.9))
     return total, max(late - early, 1e-12) / 0.8
 
 
-def first_reached(times, values, level):
-    index = int(np.argmax(values >= level))
-    before, after = values[index - 1], values[index]
-    return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+def settled(times, values, level):
+    """The time after which values stay at or above level."""
+    index = np.nonzero(values < level)[0][-1]
+    before, after = values[index], values[index + 1]
+    return times[index] + (level - before) / (after - before) * (times[index + 1] - times[index])
 
 
 def periphery_parameters(folder, vdd):

@@ -211,15 +211,16 @@ def test_edge_time_follows_the_pulse(tmp_path):
     assert time == pytest.approx(0.5 * NS, rel=1e-3)
 
 
-def test_edge_time_follows_the_first_arrival(tmp_path):
-    # 2 fC in 1 ns, 0.4 fC of it back to the line over the next 0.2 ns and out again by 2.4 ns
+def test_edge_time_runs_to_the_last_arrival(tmp_path):
+    # 2 fC in 1 ns, 0.4 fC of it back to the line over the next 0.2 ns and out again by 2.6 ns, so the
+    # charge last rises through 90% at 2.4 ns
     ramps = [(0.0, 0.0), (1.0 * NS, 0.0), (1.0 * NS + 1e-15, -2e-6), (2.0 * NS, -2e-6), (2.0 * NS + 1e-15, 2e-6),
              (2.2 * NS, 2e-6), (2.2 * NS + 1e-15, -1e-6), (2.6 * NS, -1e-6), (2.6 * NS + 1e-15, 0.0)]
     write_wave(tmp_path / "edge.dat", {"i(vfe)": ramps, "e_rwl_a": signal(False, edge(1.0 * NS, True))},
                stop=3 * NS)
     charge, time = edge_parameters(tmp_path)
     assert charge == pytest.approx(2e-15, rel=1e-3, abs=0)
-    assert time == pytest.approx(1.0 * NS, rel=1e-3)
+    assert time == pytest.approx((2.4 - 1.1) / 0.8 * NS, rel=1e-3)
 
 
 def test_an_edge_that_charges_the_line_fails(tmp_path):
