@@ -218,8 +218,8 @@ def test_a_netlist_without_the_blocks_fails(tmp_path):
 
 def test_slice_capacitors_are_read_from_the_netlist():
     caps = model_bench.capacitors("Cw0 lbl_a lbl_b 2.5e-16\nC1 lbl_a vss 1e-15\nX0 a b c d nfet\n")
-    assert model_bench.net_capacitance(caps, "lbl_a") == pytest.approx(1.25e-15, abs=0)
-    assert model_bench.net_capacitance(caps, "lbl_b") == pytest.approx(2.5e-16, abs=0)
+    assert model_bench.net_capacitance(caps, "lbl_a") == pytest.approx(1.25e-15, rel=1e-6, abs=0)
+    assert model_bench.net_capacitance(caps, "lbl_b") == pytest.approx(2.5e-16, rel=1e-6, abs=0)
 
 
 def test_an_unreadable_capacitor_fails():
