@@ -724,7 +724,7 @@ def main(argv=None):
     print(f"fmax_fast_mhz = {1e-6 / (2 * max(front['eval_end'], front['write_end'])):.1f}")
     if slow:
         print(f"fmax_slow_mhz = {1e-6 / (2 * max(slow, front['write_end'])):.1f}")
-    # multiples of the strong keeper's current: at the stage budget of a slow read, and where it stops
+    # multiples of the strong keeper's current at which a slow read takes its stage budget, and stops
     print(f"keeper_headroom = {headroom:.4f}")
     print(f"keeper_stop = {stop:.4f}")
     if reference:
