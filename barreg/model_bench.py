@@ -11,12 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from barreg import floorplan as BODY
+from barreg import netlist
 from barreg.measure import InputError, crossings, read_wrdata, value_at
 from barreg.model import Curve, ModelError, ReadPath, Surface, Waveform, crossing, error_pct
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_USED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2")
+KIT_USED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2",
+            "sky130_fd_sc_hd__clkbuf_16")
+DRIVERS = ROOT / "benches" / "drivers.spice"
 WORD = 7
 OTHER_COLUMNS = 15
 RAMP = 100e-12
@@ -30,31 +33,12 @@ def wire_ff(length_um):
     return BODY.FF_PER_UM * length_um
 
 
-# per-column gate loads on the nets that run across the array: (nfet um, pfet um) of gate width
-COLUMN_GATES = {
-    "pre": (0.0, 4 * 0.84),
-    "slow_n": (0.0, 4 * 0.64),
-    "gpre": (0.0, 2 * 0.84),
-    "lat": (2 * 0.84, 2 * 0.42),
-    "lat_n": (2 * 0.42, 2 * 0.84),
-}
-ACCESS_GATE_UM = 0.52
+# the nets that run across the array, loaded by the columns that a deck leaves out
+ARRAY_NETS = ("pre", "slow_n", "gpre", "lat", "lat_n")
+STUB_NETS = ("ren_a", "ren_b", "wen", "clk_l")
 
-# wire along the array, as scripts/body.py lays it out
-ARRAY_WIRES_UM = {
-    "pre": BODY.BITS * BODY.COLUMN_UM + 50,
-    "slow_n": BODY.BITS * BODY.COLUMN_UM + 50,
-    "gpre": 2 * BODY.BITS * BODY.COLUMN_UM + 50,
-    "lat": 2 * BODY.BITS * BODY.COLUMN_UM + 50,
-    "lat_n": 2 * BODY.BITS * BODY.COLUMN_UM + 50,
-    "ren_a": 2 * BODY.SLICE_UM + 30,
-    "ren_b": 2 * BODY.SLICE_UM + 30,
-    "wen": 2 * BODY.SLICE_UM + 30,
-    "clk_l": 60,
-}
-
-# 29 register and latch clock pins of the logic, taken as one small inverter input each
-LOGIC_CLOCK_PINS = 29
+# the routed logic's clock tree starts at one clkbuf_16, which is all that clk_l drives
+LOGIC_CLOCK_ROOT = "sky130_fd_sc_hd__clkbuf_16"
 
 
 class BenchError(Exception):
@@ -68,11 +52,12 @@ class Netlists:
     header: Path
     cells: Path
     kit: Path
-    extracted: bool
+    extracted: set
     slice_caps: dict
+    halfcol_caps: dict
 
-    def node(self, instance, word, name):
-        if self.extracted:
+    def node(self, instance, word, name, block="barreg_slice"):
+        if block in self.extracted:
             return f"{instance}.xcell{word}_{name}"
         return f"{instance}.xcell{word}.{name}"
 
@@ -106,8 +91,10 @@ def netlists(folder, header, cells):
     # ngspice keeps the first of two definitions, so a second slice would silently stand in
     if len(re.findall(r"^\.subckt barreg_slice ", text, re.M | re.I)) != 1:
         raise BenchError("the netlist must define barreg_slice exactly once")
-    extracted = bool(re.search(r"^\* barreg_slice, extracted", text, re.M))
+    extracted = {block for block in ("barreg_slice", "barreg_halfcol")
+                 if re.search(rf"^\* {block}, extracted", text, re.M)}
     slice_caps = capacitors(subckt_text(text, "barreg_slice"))
+    halfcol_caps = capacitors(subckt_text(text, "barreg_halfcol"))
     for block in ("barreg_slice", "barreg_halfcol", "barreg_globalbl", "barreg_outlatch", "barreg_decoder",
                   "barreg_timing"):
         subckt_text(text, block)
@@ -118,29 +105,36 @@ def netlists(folder, header, cells):
     library = (Path(kit_root) / KIT_CELLS).read_text()
     kit = Path(folder) / "kit_cells.spice"
     kit.write_text("\n".join(subckt_text(library, cell) for cell in KIT_USED) + "\n")
-    return Netlists(Path(header), Path(cells), kit, extracted, slice_caps)
+    return Netlists(Path(header), Path(cells), kit, extracted, slice_caps, halfcol_caps)
 
 
 # deck pieces
 
 def preamble(title, nets, vdd):
     # sparse rather than klu: the same figures, and faster on these small nested sweeps
-    return [title, f".include {nets.header}", ".options sparse", f".include {nets.cells}", f".include {nets.kit}", "",
+    return [title, f".include {nets.header}", ".options sparse", f".include {nets.cells}", f".include {nets.kit}",
+            f".include {DRIVERS}", "",
             f"vmacro vdd 0 {vdd}", "vgnd vss 0 0", f"vbench vddb 0 {vdd}", f"von on 0 {vdd}", "voff off 0 0", ""]
 
 
-def buffer(name, source, node, cell="sky130_fd_sc_hd__buf_2"):
+def buffer(name, source, node, cell=None):
+    """A bench driver, or the given kit cell where a driver stands in for a block."""
+    if cell is None:
+        return BODY.driver_line(name, source, node)
     return f"xdrv_{name} {source} 0 0 vddb vddb {node} {cell}"
 
 
-def dummy_gates(net, nfet_um, pfet_um):
+def gate_loads(net, sizes, columns):
+    """The gates of the columns left out, one device a size with m set to the count."""
+    counts = {}
+    for size in sizes:
+        counts[size] = counts.get(size, 0) + columns
     lines = []
-    if nfet_um > 0:
-        lines.append(f"xdn_{net} vss {net} vss vss sky130_fd_pr__nfet_01v8 w={nfet_um:.3f} l=0.15 "
-                     f"ad={0.29 * nfet_um:.3f} as={0.29 * nfet_um:.3f} pd={2 * nfet_um + 0.58:.3f} ps={2 * nfet_um + 0.58:.3f}")
-    if pfet_um > 0:
-        lines.append(f"xdp_{net} vdd {net} vdd vdd sky130_fd_pr__pfet_01v8 w={pfet_um:.3f} l=0.15 "
-                     f"ad={0.29 * pfet_um:.3f} as={0.29 * pfet_um:.3f} pd={2 * pfet_um + 0.58:.3f} ps={2 * pfet_um + 0.58:.3f}")
+    for number, ((kind, width, length), count) in enumerate(sorted(counts.items())):
+        rail = "vss" if kind == "nfet" else "vdd"
+        diffusion, perimeter = 0.29 * width, 2 * width + 0.58
+        lines.append(f"xd{kind[0]}{number}_{net} {rail} {net} {rail} {rail} sky130_fd_pr__{kind}_01v8 w={width} "
+                     f"l={length} ad={diffusion:.3f} as={diffusion:.3f} pd={perimeter:.3f} ps={perimeter:.3f} m={count}")
     return lines
 
 
@@ -162,22 +156,25 @@ def periphery(nets, columns_as_dummies, write_enable):
     lines += ["", "* registered write enable", buffer("we_q", "on" if write_enable else "off", "we_q"), ""]
 
     lines.append(f"* loads of {columns_as_dummies} columns of the array on the shared nets")
-    slice_wordline = {port: net_capacitance(nets.slice_caps, f"rwl_{port}0") for port in "ab"}
+    column = [line.split() for line in BODY.column_lines(0, {"a": "out_a", "b": "out_b"}) if line.startswith("x")]
+    drawn_wordline = {"barreg_slice": nets.slice_caps, "barreg_halfcol": nets.halfcol_caps}
+    lengths = BODY.wire_lengths(range(BODY.BITS - columns_as_dummies))
     for port in "ab":
         for word in range(BODY.WORDS):
             net = wordline_name(port, word)
-            lines += dummy_gates(net, columns_as_dummies * ACCESS_GATE_UM, 0)
-            if word < 8:
-                # drawn slices: their own extracted wordline wire
-                wire = columns_as_dummies * slice_wordline[port]
+            lines += gate_loads(net, netlist.gates(column, net), columns_as_dummies)
+            block = "barreg_slice" if word < 8 else "barreg_halfcol"
+            if block in nets.extracted:
+                # drawn leaves: their own extracted wordline wire, the same in every row
+                wire = columns_as_dummies * net_capacitance(drawn_wordline[block], f"rwl_{port}0")
             else:
-                wire = wire_ff(BODY.BITS * BODY.COLUMN_UM) * 1e-15
+                wire = wire_ff(columns_as_dummies * BODY.COLUMN_UM) * 1e-15
             lines.append(f"cw_{net} {net} vss {wire:.4g}")
-    for net, (nfet_um, pfet_um) in COLUMN_GATES.items():
-        lines += dummy_gates(net, columns_as_dummies * nfet_um, columns_as_dummies * pfet_um)
-    lines += dummy_gates("clk_l", LOGIC_CLOCK_PINS * 0.42, LOGIC_CLOCK_PINS * 0.64)
-    for net, length in ARRAY_WIRES_UM.items():
-        lines.append(f"cw_{net} {net} vss {wire_ff(length):.4g}f")
+    for net in ARRAY_NETS:
+        lines += gate_loads(net, netlist.gates(column, net), columns_as_dummies)
+    lines.append(f"xclock_root clk_l vss vss vdd vdd clock_tree {LOGIC_CLOCK_ROOT}")
+    for net in ARRAY_NETS + STUB_NETS:
+        lines.append(f"cw_{net} {net} vss {wire_ff(lengths[net]):.4g}f")
     lines.append("")
     return lines
 
@@ -205,23 +202,15 @@ def address_sources(port, words, changes, vdd):
             points += [(time - RAMP / 2, old), (time + RAMP / 2, new)]
         lines.append(f"vaddr_{port}{bit} raddr_{port}{bit}_src 0 {pwl(points)}")
         lines.append(buffer(f"raddr_{port}{bit}", f"raddr_{port}{bit}_src", f"raddr_{port}_q{bit}"))
-        lines.append(f"cw_raddr_{port}_q{bit} raddr_{port}_q{bit} vss {wire_ff(20):.4g}f")
+        lines.append(f"cw_raddr_{port}_q{bit} raddr_{port}_q{bit} vss {wire_ff(BODY.ADDRESS_UM):.4g}f")
     return lines
 
 
-def cell_preload(nets, instance, ones, words=8):
+def cell_preload(nets, instance, ones, block="barreg_slice", words=8):
     lines = []
     for word in range(words):
         q, qb = ("{vdd}", "0") if word in ones else ("0", "{vdd}")
-        lines.append(f".ic v({nets.node(instance, word, 'q')})={q} v({nets.node(instance, word, 'qb')})={qb}")
-    return lines
-
-
-def schematic_preload(instance, ones, words=8):
-    lines = []
-    for word in range(words):
-        q, qb = ("{vdd}", "0") if word in ones else ("0", "{vdd}")
-        lines.append(f".ic v({instance}.xcell{word}.q)={q} v({instance}.xcell{word}.qb)={qb}")
+        lines.append(f".ic v({nets.node(instance, word, 'q', block)})={q} v({nets.node(instance, word, 'qb', block)})={qb}")
     return lines
 
 
@@ -298,11 +287,10 @@ def dc_deck(nets, vdd):
               f"ve_wb wb_src 0 {pwl(edges(vdd, [], [EDGE_START], start_high=True))}",
               buffer("e_wbl", "wb_src", "e_wbl"), buffer("e_wblb", "wl_src", "e_wblb"),
               edge_slice_line(), f"vfe xe.lbl_a 0 dc {vdd}", ""]
-    gbl_wire = wire_ff(BODY.SLICE_UM)
     lines += ["* global bitline against its pull-down's gate, and with it off for the capacitance",
               f"vnand nand_g 0 dc {vdd}",
               "xg nand_g on gbl_g sense_g vdd vss barreg_globalbl", f"vfg gbl_g 0 dc {vdd}",
-              "xgc off on gbl_c sense_c vdd vss barreg_globalbl", f"cw_gbl_c gbl_c vss {gbl_wire:.4g}f",
+              "xgc off on gbl_c sense_c vdd vss barreg_globalbl",
               f"vbg bias_g 0 dc {vdd}", "lbg bias_g gbl_c 1", "ig_probe 0 gbl_c dc 0 ac 1", ""]
     # stored values held by sources on the storage nodes, so that no sweep can flip a cell
     lines += storage_sources(nets, "xr", {WORD}, vdd)
@@ -365,11 +353,9 @@ def output_deck(nets, vdd, lbl_waves):
         lines += [f"* {mode} mode: local bitline as the model gives it",
                   slice_line(name, "off", "on"), f"vf_{mode} {name}.lbl_a 0 {pwl(points)}",
                   f"xg_{mode} {name}_nand_a gpre gbl_{mode} sense_{mode} vdd vss barreg_globalbl",
-                  f"cw_gbl_{mode} gbl_{mode} vss {wire_ff(BODY.SLICE_UM):.4g}f",
                   f"xl_{mode} sense_{mode} on off pin_{mode} vdd vss barreg_outlatch",
-                  f"cw_pin_{mode} pin_{mode} vss {wire_ff(20):.4g}f",
-                  f"xload_{mode} pin_{mode} 0 0 vddb vddb pin_{mode}_load sky130_fd_sc_hd__inv_2",
-                  f"cload_{mode} pin_{mode} 0 10f", ""]
+                  f"cw_pin_{mode} pin_{mode} vss {wire_ff(BODY.OUTPUT_UM):.4g}f",
+                  *BODY.load_lines(mode, f"pin_{mode}"), ""]
     lines += [".options trtol=1", f".tran 2p {NAND_START + 4e-9:.4g} 0 10p uic", ""]
     vectors = " ".join(f"v({prefix}{mode}{suffix})" for mode in lbl_waves for prefix, suffix in OUTPUT_VECTORS)
     analyses = ["run", f"wrdata output.dat {vectors}"]
@@ -401,7 +387,8 @@ def reference_deck(nets, vdd):
 
     near = " ".join([wordline_name("a", w) for w in range(8)] + [wordline_name("b", w) for w in range(8)])
     far = " ".join([wordline_name("a", w) for w in range(8, 16)] + [wordline_name("b", w) for w in range(8, 16)])
-    lines += ["* column 0: the drawn slice, the schematic half-column, global bitlines, latches",
+    lengths = BODY.wire_lengths([0])
+    lines += ["* column 0: slice, half-column, global bitlines and latches",
               buffer("wwl", "off", "wwl_off"), buffer("wbl", "off", "wbl"), buffer("wblb", "on", "wblb"),
               f"xslice {near} {' '.join(['wwl_off'] * 8)} wbl wblb lbla_far lblb_far pre slow_n nand_a nand_b "
               "vdd vss barreg_slice",
@@ -409,14 +396,12 @@ def reference_deck(nets, vdd):
     for port in "ab":
         lines += [f"xgbl{port} nand_{port} gpre gbl{port} sense_{port} vdd vss barreg_globalbl",
                   f"xlat{port} sense_{port} lat lat_n rdata_{port} vdd vss barreg_outlatch",
-                  f"cw_gbl{port} gbl{port} vss {wire_ff(BODY.SLICE_UM):.4g}f",
-                  f"cw_lbl{port}_far lbl{port}_far vss {wire_ff(BODY.SLICE_UM):.4g}f",
-                  f"cw_rdata_{port} rdata_{port} vss {wire_ff(20):.4g}f",
-                  f"xload_{port} rdata_{port} 0 0 vddb vddb rdata_{port}_load sky130_fd_sc_hd__inv_2",
-                  f"cload_{port} rdata_{port} 0 10f"]
-    lines += [f"cw_wbl wbl vss {wire_ff(BODY.SLICE_UM):.4g}f", f"cw_wblb wblb vss {wire_ff(BODY.SLICE_UM):.4g}f", ""]
+                  f"cw_lbl{port}_far lbl{port}_far vss {wire_ff(lengths[f'lbl{port}_far0']):.4g}f",
+                  f"cw_rdata_{port} rdata_{port} vss {wire_ff(BODY.OUTPUT_UM):.4g}f",
+                  *BODY.load_lines(port, f"rdata_{port}")]
+    lines += [f"cw_wbl wbl vss {wire_ff(lengths['wbl0']):.4g}f", f"cw_wblb wblb vss {wire_ff(lengths['wblb0']):.4g}f", ""]
     lines += ["* word 7 holds 1 in every bit, every other word 0"]
-    lines += cell_preload(nets, "xslice", {WORD}) + schematic_preload("xhalf", set())
+    lines += cell_preload(nets, "xslice", {WORD}) + cell_preload(nets, "xhalf", set(), "barreg_halfcol")
     lines += timing_preset() + [""]
     lines += ["* the read timing is converged in the time step", ".options trtol=1", f".tran 5p {stop:.4g} 0 20p uic", ""]
     analyses = ["run", "wrdata reference.dat " + " ".join(f"v({name})" for name in REFERENCE_VECTORS + ["ren_a", "lat"])]
@@ -595,8 +580,11 @@ def output_parameters(folder, vdd, nand_threshold, sense_threshold, modes):
         nand = first_crossing(times, wave[f"x{mode}_nand_a"], half, True, lbl - 0.5e-9)
         gbl = first_crossing(times, wave[f"gbl_{mode}"], sense_threshold, False, NAND_START - 0.4e-9)
         pin = first_crossing(times, wave[f"pin_{mode}"], half, True, gbl)
+        # the nand2 output from just before the read, because the uic start can swing it past vdd/2
+        # in the first picoseconds, where the model would otherwise start the global bitline stage
+        kept = times >= lbl - 0.5e-9
         found[mode] = dict(nand_delay=nand - lbl, output_delay=pin - gbl, simulated_gbl=gbl - nand,
-                           nand_output=Waveform(times, np.array(wave[f"x{mode}_nand_a"])))
+                           nand_output=Waveform(times[kept], np.array(wave[f"x{mode}_nand_a"])[kept]))
     return found
 
 

@@ -172,6 +172,24 @@ def test_output_parameters(tmp_path, order):
             model_bench.NAND_START + sum(delays[mode][:2]) * NS, abs=1e-13)
 
 
+def test_output_nand_wave_skips_a_start_up_glitch(tmp_path):
+    delays = {"fast": (0.30, 0.12, 0.08, 0.30)}
+    output_wave(tmp_path / "output.dat", delays)
+    # the uic start swings the nand2 output through vdd/2 and back within the first picoseconds
+    text = (tmp_path / "output.dat").read_text().splitlines()
+    names = text[0].split()
+    column = names.index("v(xfast_nand_a)")
+    glitch = []
+    for time, level in ((1e-14, 0.8), (2e-14, 1.0), (3e-14, 0.0)):
+        row = text[1].split()
+        row[0], row[column] = f"{time:.8e}", f"{level:.8e}"
+        glitch.append(" ".join(row))
+    (tmp_path / "output.dat").write_text("\n".join([text[0], text[1], *glitch, *text[2:]]) + "\n")
+    found = output_parameters(tmp_path, VDD, NAND_THRESHOLD, SENSE_THRESHOLD, delays)
+    assert found["fast"]["nand_output"].crossing(HALF, rising=True) == pytest.approx(
+        model_bench.NAND_START + 0.42 * NS, abs=1e-13)
+
+
 def test_output_with_the_pin_falling_fails(tmp_path):
     path = tmp_path / "output.dat"
     output_wave(path, {"fast": (0.30, 0.12, 0.08, 0.30)})
