@@ -7,7 +7,7 @@ xtp d lat_n m vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.3 as=0.3 pd=2.68 ps
 
 * storage inverter
 xip mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ drives the output buffer
-xin mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xip, balanced
+xin mb m vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its fall turns the output pull-up on, which is the read edge
 
 * clocked feedback, on while lat is low
 xfp1 f1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.18 ad=0.149 as=0.078 pd=1.62 ps=1.34 $ minimum, off while the gate is open
