@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
 // The logic as written around a behavioural array, for simulation only. The times are the
-// datasheet's: clock to data at most 1.70 ns fast and 1.80 ns slow, no output change before
-// 0.50 ns, and the flags valid 0.90 ns after the data.
+// datasheet's: clock to data at most 1.90 ns fast and 2.05 ns slow, no output change before
+// 0.55 ns, and the flags valid 0.90 ns after the data.
 module barreg #(
-    parameter realtime T_CO_FAST = 1.70,
-    parameter realtime T_CO_SLOW = 1.80,
-    parameter realtime T_OH      = 0.50,
+    parameter realtime T_CO_FAST = 1.90,
+    parameter realtime T_CO_SLOW = 2.05,
+    parameter realtime T_OH      = 0.55,
     parameter realtime T_FLAG    = 0.90
 ) (
     input  logic        clk,
