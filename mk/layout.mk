@@ -7,7 +7,7 @@ slice: $(LAYOUT_CELLS)
 # One script draws both cells, with device sizes read from the schematic. magic
 # reads commands from stdin once the script stops, so a script error ends at
 # /dev/null and leaves no GDS behind.
-$(LAYOUT_CELLS) &: layout/barreg_slice.tcl mk/layout.mk spice/barreg_bitcell.spice spice/barreg_localbl.spice spice/barreg_slice.spice
+$(LAYOUT_CELLS) &: layout/barreg_slice.tcl layout/shapes.tcl mk/layout.mk spice/barreg_bitcell.spice spice/barreg_localbl.spice spice/barreg_slice.spice
 	@test -n "$(PDK_ROOT)" || { echo "slice: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(LAYOUT_MAGICRC)" || { echo "slice: missing $(LAYOUT_MAGICRC)" >&2; exit 1; }
 	@mkdir -p build/layout
@@ -25,7 +25,7 @@ COLUMN_GDS := $(COLUMN_BLOCKS:%=build/layout/%.gds)
 column: $(COLUMN_GDS)
 
 # one magic run draws all three blocks
-$(COLUMN_GDS) &: layout/barreg_column.tcl barreg/floorplan.py $(COLUMN_BLOCKS:%=spice/%.spice) mk/layout.mk
+$(COLUMN_GDS) &: layout/barreg_column.tcl layout/shapes.tcl barreg/floorplan.py $(COLUMN_BLOCKS:%=spice/%.spice) mk/layout.mk
 	@test -n "$(PDK_ROOT)" || { echo "column: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(LAYOUT_MAGICRC)" || { echo "column: missing $(LAYOUT_MAGICRC)" >&2; exit 1; }
 	@mkdir -p build/layout
