@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before and during the first cut by reading and arithmetic, and the first cut was then reviewed again with block-level simulations at single corners. The table keeps every finding that held, with its fix and the test or run that covers it. Findings R1 to R8 came from the first review of the architecture, R9 to R11 from a second reading of the plan and the specification, and R12 to R22 from the review of the first cut.
+The plan of the macro was reviewed before and during the first cut by reading and arithmetic, and the first cut was then reviewed again with block-level simulations at single corners. The table keeps every finding that held, with its fix and the test or run that covers it. Findings R1 to R8 came from the first review of the architecture, R9 to R11 from a second reading of the plan and the specification, R12 to R22 from the review of the first cut, R23 to R30 from the review of the signed-off macro, and R31 to R35 from the review of the plan for the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,68 @@ The plan of the macro was reviewed before and during the first cut by reading an
      - A model bench listing only barreg_slice and including the schematic blocks from spice/ would silently simulate the schematic slice.
      - The model bench lists every block that it and its reference use, includes only the netlist and header that signoff writes, and stops on a netlist that defines barreg_slice more than once.
      - model_agreement at every corner. The bench's log names the slice netlist it was given ("slice netlist: extracted by Magic"), and its block decks probe the extracted node names (``xcell7_q``).
+   * - R23
+     - high
+     - The model's agreement row could not see a slip in its own physics. Of 1.07 ns of fast access at tt, 0.79 ns were gate delays simulated on the same blocks as the transistor reference, and only the two bitline stages came from the model's equations. A doubled stack current or a halved local bitline capacitance still passed the 15% row.
+     - The model bench prints the error of the modelled local bitline stage (wordline at 50% to the local bitline at the NAND2 threshold) and of the global bitline stage (NAND2 output at 50% to the global bitline at the sense threshold) against the same stages of its reference, and two rows of the project's own hold each within 15% at every corner.
+     - model_lbl_stage and model_gbl_stage at every corner. tests/test_model.py builds the model from the inputs of a run at tt and sees a doubled stack current (39.6%), a halved local bitline capacitance (37.5%), a doubled pull-down current (27.5%) and a doubled global bitline capacitance (67.9%) fail the rows.
+   * - R24
+     - high
+     - The transistor benches simulated Yosys's mapped logic, while the routed logic held 29 dlygate4sd3_1 and 92 clkdlybuf4s15_1 that its zero input hold had bought. The datasheet's read-address setup of 0.11 ns came from the mapped netlist and was false for the routed one.
+     - The benches include the routed netlist of the stock flow (scripts/logic_spice.py, clock root on clk_l). The port buffers are buf_2 rather than the flow's default clkdlybuf4s15_1, every delay of the constraint file is taken from the macro's clk pin with clk_l's 0.09 to 0.20 ns as source latency, and the inputs are constrained with the declared window (setup 5.0 ns at 100 MHz, hold 0.75 ns), so the flow adds no delay cell. Setup and hold were characterised again on the routed netlist.
+     - tests/test_logic.py checks that the netlist the benches include has exactly the routed netlist's cells and no delay cell. logic_setup_* and logic_hold_* with the declared window. ``make setup-hold`` on the routed netlist (doc/setup_hold.rst).
+   * - R25
+     - medium
+     - The model bench's measurement code had no known-answer test, so a sign flip in the strong keeper's share or a factor of 2 in the edge charge passed every test.
+     - Known-answer tests with synthetic data for every measurement of the bench, with unequal cycles in both orders, a swapped edge, and missing or garbled input.
+     - tests/test_model_bench.py.
+   * - R26
+     - medium
+     - No fault showed in CI that the model follows the circuit. The keeper fault failed a transistor row only, and it moved the model's fast access by 1.4%.
+     - The model computes the multiple of the strong keeper's current at which its slow-mode local bitline stage reaches the 4.0 ns budget at fs and 85 C (keeper_headroom), and a row of the project's own holds it at 1 or more. A second fault entry applies the keeper fault's patch to that row.
+     - model_keeper_headroom, and the faults check of strong_keeper_size on it (0.90 under the fault against 1.72 clean at fs and 85 C, design notes).
+   * - R27
+     - medium
+     - A port that reads a 1 twice dips at the rising edge, because the output latch opens while the global bitline is still precharged. rdata moved by 10% of vdd 0.445 ns after clk at ff, 1.98 V and -40 C, against the behavioural model's T_OH of 0.50 ns.
+     - access_fast reads the 1s of word 15 again in a fifth cycle and prints the earliest 10% move of any output after the edge (output_hold_ns). The datasheet's output hold and T_OH are the worst of the corners and of ff, 1.98 V and -40 C, less 0.1 ns: 0.55 ns. That is far above the hold of a kit flip-flop, so the latch opens at the same stage as before.
+     - output_hold, a row of the project's own at 0.55 ns at every corner. access_fast at ff, 1.98 V and -40 C outside CI (0.664 ns).
+   * - R28
+     - low
+     - The local precharge turned on 0.115 to 0.22 ns before the read wordline fell at the end of eval, so every line that read a 1 drew crowbar current through its stack.
+     - The precharge driver's middle stage is a NOR2 of eval and a late copy of the row-gate enable, so the precharge turns off at the start of eval as before and turns on only after the wordlines have fallen.
+     - access_fast prints precharge_on_lag_ns (wordline down to precharge on) and precharge_off_lead_ns (precharge off to wordline up) at every corner. power at tt.
+   * - R29
+     - medium
+     - The slice script painted the row's n-well to a fixed edge, which broke nwell.2a with 0.18 um pull-ups, and two columns in the same orientation broke diff/tap.9. The half-column's estimated loads were low against the drawn slice.
+     - The cell is redrawn on shared diffusion (6.555 x 1.95 um), the well is painted from the devices, alternate columns are mirrored so that each pair shares one n-well, a vss line shields the column boundary, and the same script draws the half-column.
+     - drc of the slice and half-column, drc of two and four mirrored slices and half-columns side by side (design notes), halfcol_droop, and droop_slow and slice_droop with the mirrored neighbour's falling line at its extracted coupling.
+   * - R30
+     - low
+     - Shared facts were typed in several places: the droop and write decks retyped the body's wire loads, the bench drivers were written three times, the reduced deck and the model bench retyped gate sizes, and the layout script its device sizes.
+     - barreg/floorplan.py holds every pitch, wire estimate and bench driver, and scripts/body.py writes from it the body, the wire file, the column wire parameters, the driver subcircuits and the harness. Gate loads of left-out columns are read from the block schematics (barreg/netlist.py), and both layout scripts read every size from the schematics and share their shape procedures (layout/shapes.tcl). The decoder is still 16 copies of a row; it becomes a stepped row subcircuit when it is drawn.
+     - tests/test_body.py (generated files current), tests/test_netlist.py, and a resize in a scratch copy that reached both layouts.
+   * - R31
+     - high
+     - The stock flow would give the logic strip metal4 and metal5 stripes, metal5 power pins and metal2 pins, which the straps and the macro's LEF cannot live with.
+     - The strip gets its own flow settings (routing to metal3, metal1 rails, metal4 stripes at the macro's stripe positions, pins on metal3 at the strap positions).
+     - Not built yet: it comes with the top cell (signoff/pending, barreg_macro).
+   * - R32
+     - high
+     - spice/barreg.spice, the top cell's schematic for lvs, included every estimated wire as a capacitor, and lvs fails on a schematic with ideal elements.
+     - The estimated wires are in benches/barreg_wires.spice, which only the whole-macro decks include, and spice/barreg_body.spice holds instance lines only.
+     - tests/test_body.py checks that the body holds instances only, that every wire is a capacitor on a body net, and that the whole-macro decks include the wire file.
+   * - R33
+     - medium
+     - The leakage fix of the design notes drew 156 nA against a 150 nA target, and every rising edge of the read path is driven by a pfet that is off in standby.
+     - Every pfet that is off with the clock stopped low is 0.18 um long at 1.25 times its width (the cell pull-ups at 0.42/0.18 um), and the clock path, the row-gate enable drivers, the sense inverter, the output buffer and the latch's storage inverter are resized for the read edge.
+     - standby_leakage at tt and 85 C, and access_fast with its stretch row at ss.
+   * - R34
+     - medium
+     - Making the flow's input delays the old setup and hold would fail logic_setup_slow or bring the delay cells back through the hold repair.
+     - The hold is declared first (0.75 ns from the macro's clk pin, above the clock tree's insertion plus clk_l at the slow corner), the maximum input delay stays at the system's 5.0 ns, and the datasheet gives the same window as the constraint file.
+     - logic_setup_* and logic_hold_*, the routed netlist's cell counts (tests/test_logic.py), and the setup and hold characterisation on the routed netlist.
+   * - R35
+     - medium
+     - The routed logic, the whole macro's access runs, its drc, lvs and pex and the drawn leaves would take CI to 193 to 221 CPU-minutes, and a run with the routed logic holds about 4.9 GB.
+     - The delay cells stay out, a whole-macro run was measured at 4.86 GB with the routed logic, so CI keeps one run a 5 GB, and the CPU of every part is printed and kept in the README.
+     - CI's CPU and wall time and the ngspice minutes of every bench, printed at the end of .ci/run.
