@@ -389,8 +389,8 @@ PIN_OF = {"raddr_a": "raddr_a0", "raddr_b": "raddr_b0", "waddr": "waddr0", "wdat
 
 
 def node_name(name):
-    # the extracted slice names its cells' nodes xslice0.xcell5_q
-    if name.startswith("xslice") and name.endswith("_q"):
+    # the extracted slice and half-column name their cells' nodes xslice0.xcell5_q
+    if name.startswith(("xslice", "xhalf")) and name.endswith("_q"):
         return name[:-2] + ".q"
     return name
 
