@@ -1,14 +1,33 @@
 Setup and hold
 ==============
 
-The read addresses pass through latches in barreg_logic that are transparent while clk is low and close at the rising edge. waddr, wdata, we and pinv are captured at the rising edge by flip-flops in the same block, and mode passes through a latch in barreg_timing that is open while clk is low. The setup and hold time of every input, and the window in which mode may change, were found by simulation of a reduced macro at the ss and fs corners in both modes, and at ff for the hold times and for the mode change after the falling edge. The corners are those of the locked limits (ss and fs at 1.62 V, -40 C and high res and cap, ff at 1.98 V, 85 C and low res and cap). These runs are not part of CI.
+The read addresses pass through latches in barreg_logic that are transparent while clk is low and close at the rising edge. waddr, wdata, we and pinv are captured at the rising edge by flip-flops in the same block, and mode passes through a latch in barreg_timing that is open while clk is low. The setup and hold time of every data and address input was found by simulation of a reduced macro that holds the routed logic, at the ss and fs corners in both modes and at ff for the hold times. Of the window in which mode may change, only a change before the rising edge was run, at ss. The corners are those of the locked limits (ss and fs at 1.62 V, -40 C and high res and cap, ff at 1.98 V, 85 C and low res and cap). These runs are not part of CI.
 
 Testbench
 ---------
 
-The reduced macro (benches/setup_hold/reduced.spice, written by scripts/setup_hold.py) holds the mapped logic (build/barreg_logic.spice), barreg_timing, the three decoders and two whole columns, column 0 and the parity column 15. Each column has its slice, half-column, two global bitlines, two output latches and write driver. signoff replaces the slice with its extracted netlist, as in every bench that holds it. The 14 columns left out load the shared nets (read and write wordlines, pre, slow_n, gpre, lat and lat_n) with their wire capacitance on the floorplan of scripts/body.py and with their gates, one device a net whose m is the number of gates left out. The registered bits of those columns carry their wire only, and the parity checkers see their latch outputs as zeros. Every input is driven through a sky130_fd_sc_hd__buf_2 (clk through a clkbuf_4) from a PWL source with 100 ps edges, and rdata_a0, rdata_b0, perr_a and perr_b are each loaded with an inv_2 input and 10 fF, as in the whole-macro benches. The time step is set as in the access benches (trtol=2), with a maximum step of 200 ps, and every run starts from the preloads.
+The reduced macro (benches/setup_hold/reduced.spice, written by scripts/setup_hold.py) holds the routed logic, barreg_timing, the three decoders and two whole columns, column 0 and the parity column 15. The logic is build/barreg_logic.spice, written from the final netlist of the logic's flow, with its port buffers and clock tree and without delay cells. Its clock root is driven by clk_l. Each column has its slice, half-column, two global bitlines, two output latches and write driver, and signoff replaces each of these with its extracted netlist, as in every bench that holds them. The 14 columns left out load the shared nets (read and write wordlines, pre, slow_n, gpre, lat and lat_n) with their wire capacitance on the floorplan of barreg/floorplan.py and with their gates, which are read from the block schematics. Each gate size on a net is one device whose m is the number of those gates in the columns left out. The registered bits of those columns carry their wire only, and the parity checkers see their latch outputs as zeros. Every input is driven through a sky130_fd_sc_hd__buf_2 (clk through a clkbuf_4) from a PWL source with 100 ps edges, and rdata_a0, rdata_b0, perr_a and perr_b are each loaded with an inv_2 input and 10 fF, as in the whole-macro benches. The time step is set as in the access benches (trtol=2), with a maximum step of 200 ps, and every run starts from the preloads.
 
-The reduced macro keeps the read path's timing. At ss it gives 0.435 ns from clk to the row-gate enable, 0.21 ns from there to the wordline and a read access of at most 1.57 ns, against 0.43, 0.21 and 1.61 ns in access_fast. At fs the same figures are 0.365, 0.16 and 1.31 ns, against 0.36, 0.16 and 1.33 ns.
+In passing cycles of the fast-mode runs, the reduced macro gives the read path timing below, from the 50% crossing of clk at the pin.
+
+.. list-table:: Read path of the reduced macro in fast mode (ns)
+   :header-rows: 1
+
+   * - Corner
+     - clk to ren_a
+     - ren_a to wordline
+     - clk to rdata_a0 rising
+     - clk to rdata_a0 falling
+   * - ss
+     - 0.50
+     - 0.19
+     - 1.27
+     - 1.86
+   * - fs
+     - 0.42
+     - 0.15
+     - 1.03
+     - 1.56
 
 The fast mode runs at 100 MHz and the slow mode at 50 MHz (a 10 ns high phase at the source). A run has two warm-up cycles and then steps of two cycles, and in each step every input under test changes at that step's offset from the clock edge. The inputs repeat every four cycles:
 
@@ -76,6 +95,8 @@ The smallest passing offset is the last one before the first failure, going from
 
 The search starts with a coarse run at offsets from 0.6 to -0.3 ns in steps of 150 ps (for mode after the falling edge 0.6, 0.3, 0, -0.3, -1, -2, -3 and -4.5 ns). A second run splits the interval between the last passing and the first failing offset into steps of 25 ps or, where nothing failed, extends the range by five steps of 150 ps. A third run follows where an interval is still wider than 25 ps, and for a read address also where its step from a clean wordline to a runt is wider than 25 ps. A runt is a peak of the other read word's wordline above 10% of vdd during the read, and a wordline below that is clean. Every figure below has a resolution of 25 ps at the source.
 
+The measured figures are judged against the window that the flow's constraints declare and that the datasheet gives. Every SoC input (raddr_a, raddr_b, waddr, wdata, we and pinv) must be stable from 5.0 ns before the rising edge of clk at the pin to 0.75 ns after it, so no measured setup may exceed 5.0 ns and no measured hold 0.75 ns at any corner run.
+
 Results
 -------
 
@@ -93,147 +114,147 @@ The setup and hold times are below. A negative setup time means that the input m
    * - raddr_a
      - setup
      - fast
-     - 0.027
-     - -0.024
+     - 0.010
+     - -0.126
      - not run
    * - raddr_a
      - setup
      - slow
-     - 0.027
-     - -0.024
+     - -0.069
+     - -0.149
      - not run
    * - raddr_a
      - hold
      - fast
-     - 0.064
-     - 0.102
-     - 0.052
+     - 0.187
+     - 0.225
+     - 0.126
    * - raddr_a
      - hold
      - slow
-     - 0.064
-     - 0.102
-     - 0.052
+     - 0.187
+     - 0.224
+     - 0.126
    * - raddr_b
      - setup
      - fast
-     - 0.027
-     - -0.024
+     - 0.031
+     - -0.126
      - not run
    * - raddr_b
      - setup
      - slow
-     - 0.027
-     - -0.024
+     - -0.069
+     - -0.149
      - not run
    * - raddr_b
      - hold
      - fast
-     - 0.064
-     - 0.102
-     - 0.052
+     - 0.209
+     - 0.225
+     - 0.126
    * - raddr_b
      - hold
      - slow
-     - 0.064
-     - 0.102
-     - 0.052
+     - 0.209
+     - 0.225
+     - 0.126
    * - waddr
      - setup
      - fast
-     - 0.008
-     - -0.079
+     - -0.065
+     - -0.148
      - not run
    * - waddr
      - setup
      - slow
-     - 0.008
-     - -0.077
+     - -0.065
+     - -0.170
      - not run
    * - waddr
      - hold
      - fast
-     - 0.238
-     - 0.177
-     - 0.128
+     - 0.384
+     - 0.299
+     - 0.200
    * - waddr
      - hold
      - slow
-     - 0.237
-     - 0.177
-     - 0.128
+     - 0.384
+     - 0.299
+     - 0.200
    * - wdata
      - setup
      - fast
-     - 0.008
-     - -0.103
+     - -0.137
+     - -0.197
      - not run
    * - wdata
      - setup
      - slow
-     - 0.008
-     - -0.103
+     - -0.136
+     - -0.199
      - not run
    * - wdata
      - hold
      - fast
-     - 0.213
-     - 0.127
-     - 0.128
+     - 0.310
+     - 0.275
+     - 0.175
    * - wdata
      - hold
      - slow
-     - 0.212
-     - 0.127
-     - 0.128
+     - 0.310
+     - 0.274
+     - 0.175
    * - we
      - setup
      - fast
-     - 0.008
-     - -0.079
+     - -0.065
+     - -0.148
      - not run
    * - we
      - setup
      - slow
-     - 0.008
-     - -0.077
+     - -0.065
+     - -0.170
      - not run
    * - we
      - hold
      - fast
-     - 0.238
-     - 0.177
-     - 0.128
+     - 0.384
+     - 0.299
+     - 0.200
    * - we
      - hold
      - slow
-     - 0.237
-     - 0.177
-     - 0.128
+     - 0.384
+     - 0.299
+     - 0.200
    * - pinv
      - setup
      - fast
-     - 0.008
-     - -0.103
+     - -0.137
+     - -0.197
      - not run
    * - pinv
      - setup
      - slow
-     - 0.008
-     - -0.103
+     - -0.136
+     - -0.199
      - not run
    * - pinv
      - hold
      - fast
-     - 0.213
-     - 0.127
-     - 0.128
+     - 0.310
+     - 0.275
+     - 0.175
    * - pinv
      - hold
      - slow
-     - 0.212
-     - 0.127
-     - 0.128
+     - 0.310
+     - 0.274
+     - 0.175
 
 .. list-table:: Mode change window at the pins (ns)
    :header-rows: 1
@@ -247,33 +268,35 @@ The setup and hold times are below. A negative setup time means that the input m
    * - mode, slow to fast
      - before the rising edge
      - fast and slow
-     - 0.031
-     - 0.023
+     - 0.010
+     - not run
      - not run
    * - mode, fast to slow
      - before the rising edge
      - fast and slow
-     - -0.003
-     - -0.004
+     - -0.000
+     - not run
      - not run
    * - mode, slow to fast
      - after the falling edge
      - fast and slow
-     - -6.018 or less, 4.030 after the rising edge
-     - -6.017 or less, 4.004 after the rising edge
-     - -6.018 or less, 4.002 after the rising edge
+     - not run
+     - not run
+     - not run
    * - mode, fast to slow
      - after the falling edge
      - fast and slow
-     - -5.015, 0.029 after the rising edge
-     - -4.969, 0.051 after the rising edge
-     - -4.983, 0.036 after the rising edge
+     - not run
+     - not run
+     - not run
 
-No input needs a long setup or hold time. The worst setup time is 0.027 ns (the read addresses at ss) and the worst hold time 0.238 ns (waddr and we at ss), well inside the 0.5 ns hold time that the datasheet gives. The hold times are longest at ss, not at ff. Every failure beyond a passing offset was a wrong value captured: the other read word or a mix of both rows on the port, a write address with some bits of the other address (which the write then followed), or the other data, enable or pinv value. In the mode runs the failing cycle ran in the other mode. The cells always matched the write that the registers named, and no cycle of any run showed a second eval pulse or an eval that ran past the falling edge.
+Every figure lies well inside the declared window. The worst setup time is 0.031 ns (raddr_b at ss in fast mode) against 5.0 ns, and the worst hold time 0.384 ns (waddr and we at ss) against 0.75 ns. The hold times are longest at ss, not at ff. The mapped logic gave at most 0.027 ns of setup and 0.238 ns of hold at the same corners. Every failure beyond a passing offset was a wrong value captured: the other read word or a mix of both rows on the port, a write address with some bits of the other address (which the write then followed), or the other data, enable or pinv value. The cells always matched the write that the registers named, and no cycle of any run showed a second eval pulse or an eval that ran past the falling edge.
 
-waddr, we, wdata and pinv are captured by the same flip-flop cell behind the same driver. waddr and we are tested in both directions at every step, wdata and pinv in one direction a step, alternating, and their boundary can therefore lie up to one direction's skew on the easy side. The waddr and we figures apply to all four inputs.
+A change of mode before the rising edge passed down to 0.010 ns ahead of it (slow to fast) and 0.000 ns (fast to slow) at ss, and failed at the next step, where the cycle ran in the other mode. Both lie inside the 1.0 ns before the rising edge that the datasheet gives.
 
-A read address that changes at the smallest passing setup time still reads right, but the other read word's wordline rises to about half of vdd for a moment, which can discharge that row's bitlines in part. The setup time at which that wordline stays below 10% of vdd is longer:
+waddr, we, wdata and pinv are captured by the same flip-flop cell behind the same driver. waddr and we are tested in both directions at every step, wdata and pinv in one direction a step, alternating, and their boundary can therefore lie up to one direction's skew on the easy side. This is why their passing setup can be more negative than the failing one. The waddr and we figures apply to all four inputs.
+
+A read address that changes at the smallest passing setup time still reads right, but the other read word's wordline then rises to the full vdd alongside the addressed one. At ss in fast mode, with the address 0.034 ns ahead of clk, it is above half of vdd from 0.69 to 1.11 ns after clk. The setup time at which that wordline stays below 10% of vdd is longer, and still far inside the declared 5.0 ns:
 
 .. list-table:: Read address setup for a clean wordline (ns), and the runt at the smallest passing setup
    :header-rows: 1
@@ -284,22 +307,20 @@ A read address that changes at the smallest passing setup time still reads right
      - fs
    * - raddr_a
      - fast
-     - 0.081, runt 48% of vdd
-     - 0.000, runt 45% of vdd
+     - 0.283, runt 101% of vdd
+     - 0.128, runt 102% of vdd
    * - raddr_a
      - slow
-     - 0.106, runt 55% of vdd
-     - 0.026, runt 55% of vdd
+     - 0.331, runt 102% of vdd
+     - 0.159, runt 103% of vdd
    * - raddr_b
      - fast
-     - 0.081, runt 48% of vdd
-     - 0.000, runt 45% of vdd
+     - 0.282, runt 101% of vdd
+     - 0.128, runt 102% of vdd
    * - raddr_b
      - slow
-     - 0.106, runt 56% of vdd
-     - 0.026, runt 55% of vdd
-
-The mode latch holds mode while clk is high, so the falling edge does not bound the window in which mode may change. A change from fast to slow passed from 0.029 ns (ss), 0.051 ns (fs) and 0.036 ns (ff) after the rising edge of a fast cycle, and failed at the next step, where the fast cycle itself ran in slow mode. A change from slow to fast passed at every offset tested, down to 4.0 ns after the rising edge of a 50 MHz slow cycle. The window in the datasheet (0.05 ns after the falling edge to 1.0 ns before the rising edge) lies inside the one measured here.
+     - 0.331, runt 102% of vdd
+     - 0.156, runt 103% of vdd
 
 Running
 -------
@@ -313,13 +334,14 @@ The runs are made by
 
 The second form first builds the logic and the slice. For each corner, mode and kind the script writes a stimulus, a deck and a one-bench configuration that includes signoff/barreg.toml to build/setup_hold/CORNER/CASE/, runs ``signoff sim`` on it (at most three runs at a time), judges the waveforms and writes the next run that the boundaries call for. It prints the table and writes build/setup_hold/results.csv. ``--corner`` and ``--kind`` select part of the plan, ``list`` prints it, ``table`` judges the runs already made without simulating, and ``--rst`` also prints the tables above. ``--resume`` keeps a run made before with the same stimulus. ``python3 scripts/setup_hold.py write`` rewrites benches/setup_hold/reduced.spice and benches/setup_hold/analysis.spice, which tests/test_setup_hold.py checks for staleness. A run that fails, a missing waveform column or an edge that cannot be found fails the whole call.
 
-The tables above come from 35 runs of ``python3 scripts/setup_hold.py run``, whose five third-stage runs were made by a second call with ``--resume``. They took 124.0 CPU-minutes, 2.6 to 4.9 minutes a run, nearly all of it in the transient at 12 to 16 CPU-s a cycle. A run holds about 1.8 GB.
+The setup and hold tables come from 24 runs: a coarse and a second run for each of the six hold cases (ss, fs and ff in both modes), and three runs for each of the four setup cases (ss and fs in both modes). They took 144.9 CPU-minutes, 4.6 to 7.4 minutes a run, and a run holds about 2.3 GB. The mode change before the rising edge at ss took two more runs and 12.3 CPU-minutes.
 
 Not run
 -------
 
-- Setup times at ff, and every figure at tt and sf. The mode change before the rising edge was not run at ff.
+- The mode change after the falling edge at every corner, and before the rising edge at fs and ff.
+- Setup times at ff, and every figure at tt and sf.
 - The slow mode at 1 MHz. A longer high phase does not move either clock edge, and the strong keeper's effect on a long read is covered by access_slow and the keeper rows.
-- A change from slow to fast mode closer than 4.0 ns to the rising edge of a slow cycle.
+- access_fast with the routed logic, for comparison with the reduced macro's read path.
 - Mismatch samples and the crossings of the corners.
 - Address changes of single bits, and the 14 columns and data bits 1 to 14 that the reduced macro leaves out or holds still.
