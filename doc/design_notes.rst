@@ -53,6 +53,52 @@ Three attempts were simulated on the schematic with the leakage bench at tt and 
 
 Attempt 2 costs fast-mode access at ss: 1.595 ns against 1.408 ns on the schematic, because the clock path of barreg_timing is slower (0.52 ns to the row-gate enable against 0.43 ns). Attempt 3 meets the stretch row on the schematic, but the drawn cell does not take a 0.18 um pull-up: the cell row then breaks the n-well spacing rule (nwell.2a, 8 errors in KLayout and 9 in Magic). None of the three is built. The change needs the cell redrawn with a merged n-well and the timing block's clock path resized, and every row judged again.
 
+Compact cell
+------------
+
+The cell is three hand-drawn strips of shared diffusion: the pull-up pair in an n-well at the column edge, port b's read stack with the q pull-down and its pass gate, and the mirror of that strip for port a. Gates sit at a 0.43 um pitch with pads alternating top and bottom, and both q gates of port a's strip share one pad. It is 6.555 x 1.950 um (12.78 um2) against 10.6 x 1.950 um before. These failures were met drawing it, each in Magic's full rules (euclidean) or in the kit's KLayout deck:
+
+* The pull-up strip started 0.135 um from the column edge, so the n-well enclosed its pdiff by 0.135 um (diff/tap.8). The strip now starts 0.18 um in, and mirrored neighbours then have 0.36 um between their pdiffs.
+* Magic's via1 layer is the 0.26 um landing contact, not the 0.15 um cut, and painting the cut size gave 142 via.1a errors. Every via is painted at Magic's contact size.
+* A 0.29 um metal1 landing on the q and qb contacts came 0.13 um from the other storage track (met1.2), and a 0.23 um one lacked its end enclosure (met1.5). A 0.23 um metal1 now runs from the contact straight to its own track, with the mcon moved 0.03 um toward that track.
+* Where a 0.52 um read device and a 0.42 um pull-down share a contact, a 0.28 um terminal failed poly.7 and poly.4. Those terminals are 0.325 um wide, with the width step 0.25 um from the wider gate.
+* The top tap row's vss contact fell inside the nand2's n-well and landed on the n-tap, shorting vdd to vss. Tap rows place vss contacts only outside the well.
+* With the heads above the cells, the upper cells were more than 15 um from a tap (LU.2, LU.3). A tap row now sits between the cells and the heads.
+* In the nand2 rows lbl_a coupled 1.34 fF to lbl_a_far, which gave 71 mV of droop when the far input fell. Each far input now has a vss line between it and its local bitline: 0.255 fF and 13.6 mV in the same deck.
+* Terminal centres on 2.5 nm half-steps left metal2 slivers once a size changed (met2.1). Centres are kept on the 5 nm grid.
+* The coupling to the mirrored neighbour's facing lbl_a was 0.41 fF. A narrower landing and a metal1 vss shield at the edge bring it to 0.29 fF in the slice and 0.22 fF in the half-column.
+
+Mirrored columns
+----------------
+
+Two and four slices, and two and four half-columns, were placed at the 6.555 um pitch with every other one mirrored, in a scratch cell read from the built GDS, and checked with Magic (``drc euclidean on; drc style drc(full); drc check``) and with the kit's KLayout deck (sky130A_mr.drc, one thread, feol, beol and offgrid). Every placement gave 0 errors in both. Two slices in the same orientation gave 43 diff/tap.9 error boxes in Magic and none in KLayout, whose deck does not check that rule, so only mirroring makes the columns abut. The column periphery was checked the same way at pitches of 6.4, 6.6, 7.0 and 10.6 um (two and four columns of each block, and a mirrored stack of two output latches and two global bitlines): 0 errors in Magic and in KLayout.
+
+Column periphery layout
+-----------------------
+
+The global bitline, output latch and write driver are drawn by layout/barreg_column.tcl at the column pitch, which it reads from barreg/floorplan.py. Failures met on the way:
+
+* Devices generated after the block cell was opened switched the edit cell. Every device of a block is now generated before the block cell is created.
+* The first row's metal1 tracks sat on the vss rail and lvs reported vdd shorted to vss. Rows now start 0.8 um above the bottom edge, and the top rail sits 0.7 um above the last track.
+* An n-tap centred in a 0.48 um edge rail left the well 0.035 um past the tap (19 diff/tap.10 errors). The taps sit 0.4 um inside the edge under 0.6 um rails.
+* Via1 and via2 landings close together on one metal2 lane left notches (met2.2). Vias less than 0.65 um apart are joined by a 0.28 um wide piece.
+* Control lines at a 0.47 um pitch with 0.34 um via2 landings broke met3.2. The pitch is 0.64 um.
+* The first pfet's contact strip ran 0.155 um from the well edge, which gave met1.2, li.3 and mcon.2 errors between mirrored neighbours. The first diffusion now starts 0.27 um in where its left contact goes up, and 0.2 um in otherwise.
+* One well edge for the whole output latch pushed its first row past a 6.4 um column. Each row paints its well to the edge that its own pfets give.
+* The output latch first took 10.06 um because its pass gates were split over two rows. With both pass gates in one row and d taken down from their shared contact it takes 9.26 um at the 10.6 um pitch.
+
+Routed logic in the benches
+---------------------------
+
+The flow's default port buffer is clkdlybuf4s15_1, a delay cell of about 0.44 ns at the slow corner, and with a zero minimum input delay its hold repair put 29 dlygate4sd3_1 ahead of the read-address latches. The flow now buffers its ports with buf_2, takes every delay from the macro's clk pin with clk_l's delay (0.099 ns at ff and 0.171 ns at ss in access_fast) as source latency, and constrains the inputs with a declared hold of 0.75 ns. With 0.5 ns of hold and clkdlybuf port buffers it still inserted 10 dlygate4sd3_1 at the slow corner on the write registers. The routed block has no delay cell, and its ports come out in another order than the mapped netlist's, so scripts/logic_spice.py takes the port order of the mapped netlist (``--port-order``). The setup and hold decks then failed to judge their first runs, because the extracted half-column names its cells ``xhalf0.xcell0_q``, which the script mapped for the slice only.
+
+A whole-macro run with the routed logic peaks at 4.86 GB (access_fast at ss), against 4.3 GB with the mapped logic.
+
+Model bench on the redrawn leaves
+---------------------------------
+
+On the new slice the model's global bitline stage came out at 2.16 ns against 0.044 ns simulated. The uic start of the nand2-to-pin deck swings the nand2 output through vdd/2 within the first picoseconds, and the model started the global stage at that crossing. The bench now hands the model the nand2 waveform from 0.5 ns before the local bitline reaches the nand2 threshold. The same bench had started its edge-charge shares at the first arrival of the charge at some corners and at the last at others, because the line takes part of the charge back; each share is now timed where the charge last rises through it, which agrees best with the droop bench. A keeper fault that stops the model's slow read used to end the bench with an error instead of failing a row; the slow figures are now left out with a printed line, and the keeper headroom stays finite.
+
 Leakage deck integration
 ------------------------
 

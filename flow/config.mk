@@ -18,8 +18,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5.52 5.44 74.52 73.44
 
-# plain buffers on the ports: the default picks clkdlybuf4s15_1, a delay cell
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# The strip's ports meet the array's straps directly, and port buffers cost about 0.1 mW at
+# 100 MHz (the flow's default port buffer is clkdlybuf4s15_1, a delay cell).
+export DONT_BUFFER_PORTS = 1
+
+# the clock tree drives 29 pins, for which clkbuf_16 draws power to no purpose
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
 export OR_SEED = 1

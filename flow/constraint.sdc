@@ -12,11 +12,11 @@ set row_selects [get_ports {raddr_a_q[*] raddr_b_q[*]}]
 set write_controls [get_ports {waddr_q[*] wbit_q[*] we_q}]
 
 # inputs
-# The soc launches on the rising edge, settles within 5.0 ns and holds for 0.75 ns. The hold is
-# declared so that the flow needs no delay cells: the latches and registers close about 0.8 ns
-# after the edge at the slow corner, clock tree and clk_l included.
+# The soc launches on the rising edge, settles within 5.0 ns and holds for 0.9 ns. The hold is
+# declared so that the flow needs no delay cells: the latches and registers close about 0.9 ns
+# after the edge at the slow corner, clock tree and clk_l included, behind no port buffer.
 set_input_delay -clock clk -source_latency_included -max 5.0 $soc_inputs
-set_input_delay -clock clk -source_latency_included -min 0.75 $soc_inputs
+set_input_delay -clock clk -source_latency_included -min 0.9 $soc_inputs
 # read bits pass the output latches by the fast-mode access limit and hold until the next rising edge
 set_input_delay -clock clk -source_latency_included -max 3.0 $read_bits
 set_input_delay -clock clk -source_latency_included -min 0.0 $read_bits

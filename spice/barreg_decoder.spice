@@ -113,67 +113,67 @@ xrs15_n2 rs15 p1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 
 * nand2 row gates, enable on the top device
 xg0_p1 g0 rs0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ rises at the end of the enable
-xg0_p2 g0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg0_p2 g0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg0_n1 g0 en g0_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82 $ late input nearest the output, the critical fall
 xg0_n2 g0_s rs0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg1_p1 g1 rs1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg1_p2 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg1_p2 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg1_n1 g1 en g1_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg1_n2 g1_s rs1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg2_p1 g2 rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg2_p2 g2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg2_p2 g2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg2_n1 g2 en g2_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg2_n2 g2_s rs2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg3_p1 g3 rs3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg3_p2 g3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg3_p2 g3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg3_n1 g3 en g3_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg3_n2 g3_s rs3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg4_p1 g4 rs4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg4_p2 g4 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg4_p2 g4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg4_n1 g4 en g4_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg4_n2 g4_s rs4 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg5_p1 g5 rs5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg5_p2 g5 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg5_p2 g5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg5_n1 g5 en g5_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg5_n2 g5_s rs5 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg6_p1 g6 rs6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg6_p2 g6 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg6_p2 g6 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg6_n1 g6 en g6_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg6_n2 g6_s rs6 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg7_p1 g7 rs7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg7_p2 g7 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg7_p2 g7 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg7_n1 g7 en g7_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg7_n2 g7_s rs7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg8_p1 g8 rs8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg8_p2 g8 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg8_p2 g8 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg8_n1 g8 en g8_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg8_n2 g8_s rs8 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg9_p1 g9 rs9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg9_p2 g9 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg9_p2 g9 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg9_n1 g9 en g9_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg9_n2 g9_s rs9 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg10_p1 g10 rs10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg10_p2 g10 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg10_p2 g10 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg10_n1 g10 en g10_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg10_n2 g10_s rs10 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg11_p1 g11 rs11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg11_p2 g11 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg11_p2 g11 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg11_n1 g11 en g11_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg11_n2 g11_s rs11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg12_p1 g12 rs12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg12_p2 g12 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg12_p2 g12 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg12_n1 g12 en g12_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg12_n2 g12_s rs12 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg13_p1 g13 rs13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg13_p2 g13 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg13_p2 g13 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg13_n1 g13 en g13_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg13_n2 g13_s rs13 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg14_p1 g14 rs14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg14_p2 g14 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg14_p2 g14 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg14_n1 g14 en g14_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg14_n2 g14_s rs14 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 xg15_p1 g15 rs15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xg15_p2 g15 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.18 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xg15_p2 g15 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xg15_n1 g15 en g15_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=2.82
 xg15_n2 g15_s rs15 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.1
 
