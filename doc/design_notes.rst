@@ -99,6 +99,17 @@ Model bench on the redrawn leaves
 
 On the new slice the model's global bitline stage came out at 2.16 ns against 0.044 ns simulated. The uic start of the nand2-to-pin deck swings the nand2 output through vdd/2 within the first picoseconds, and the model started the global stage at that crossing. The bench now hands the model the nand2 waveform from 0.5 ns before the local bitline reaches the nand2 threshold. The same bench had started its edge-charge shares at the first arrival of the charge at some corners and at the last at others, because the line takes part of the charge back; each share is now timed where the charge last rises through it, which agrees best with the droop bench. A keeper fault that stops the model's slow read used to end the bench with an error instead of failing a row; the slow figures are now left out with a printed line, and the keeper headroom stays finite.
 
+Power of the drawn column
+-------------------------
+
+With the compact cell, every leaf of the column extracted and the routed logic in the benches, pattern_fast at tt drew 1.919 mW, against the specification's 1.5 mW and 1.268 mW in the CI run of commit 3214438. A copy of the deck with each kind of block on its own supply source split it as follows (mW): timing 0.471, logic 0.393, global bitlines 0.286, write drivers 0.213, output latches 0.209 (the pin loads included), slices 0.156, half-columns 0.099, decoders 0.092. Three causes were found and mended, each measured with the same split deck at tt:
+
+* The local precharge now turns on only after the wordlines fall, so the NAND2 outputs stayed high into the global precharge, which was still timed from the end of eval. Every pull-down that had read a 1 fought its global precharge pfet. The global precharge chain now starts from pr2, the late copy that the local precharge follows. Global bitlines 0.286 to 0.141 mW.
+* The flow's 92 port buffers and its clkbuf_16 clock tree toggled with the data and the clock. The strip's ports meet the array's straps directly, so the flow buffers no port and builds its clock tree from clkbuf_4. Without the input buffers the inputs reach the registers sooner, so the declared hold is 0.9 ns, at which the flow still adds no delay cell. Logic 0.393 to 0.230 mW.
+* The standby resize had also taken to 0.18 um the pfets that are on with the clock stopped low (the clock input, the merge gate's clock pfet, the second stage of each enable driver, the latch enable driver, the global precharge's middle stage and the decoders' enable pfets), which leak nothing there. They are back at their first sizes. Timing 0.472 to 0.458 mW.
+
+Runs of pattern_fast at tt with the leaves on their schematics put the rest in the drawn leaves' wiring: 1.329 mW with every leaf on its schematic (no wire inside the slice at all), 1.569 mW with the slice extracted, 1.703 mW with the slice and half-column, 1.760 mW with the slice and the column periphery, all with the routed logic. A run with the mapped logic and every leaf extracted drew 1.747 mW.
+
 Leakage deck integration
 ------------------------
 
