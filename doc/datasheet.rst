@@ -3,9 +3,39 @@ Barreg datasheet
 
 Barreg is a register file macro for sky130. It stores 16 words of 16 bits (15 data bits and an even parity bit) and serves one write and two reads in every clock cycle. Reads evaluate while clk is high and their data is held by output latches until the next rising edge. The write takes place while clk is low, so a read and a write of the same address in one cycle return the old word. Each read port raises a flag when the word it reads has odd parity, and a test pin stores a word with its parity bit inverted so that the flags can be checked in the system.
 
-The array is built from nfet_01v8 and pfet_01v8 at transistor level, and the read slice (eight cells, both ports' local bitline heads and both NAND2s) is drawn, 10.6 um wide and 27.255 um tall with cells at a 1.95 um pitch. The address latches, write registers and parity logic are sky130_fd_sc_hd cells. rtl/barreg_model.sv is a behavioural model of the whole macro, with its pins and the timing of this datasheet, for simulation in a system.
+The array is built from nfet_01v8 and pfet_01v8 at transistor level. Every leaf of a column is drawn: the read slice (eight cells, both ports' local bitline heads and both NAND2s), the half-column (eight cells and both heads), the two global bitlines with their sense inverters, the two output latches and the write driver, at a column pitch of 6.555 um with cells of 6.555 x 1.950 um. Alternate columns are mirrored so that each pair shares one n-well. The decoders, barreg_timing and the top cell are not drawn yet. The address latches, write registers and parity logic are sky130_fd_sc_hd cells routed by the PDK's stock flow. rtl/barreg_model.sv is a behavioural model of the whole macro, with its pins and the timing of this datasheet, for simulation in a system.
 
-Every figure below says whether it comes from the extracted slice in the schematic array, the schematic, the read model or the logic, and names the run that made it. "CI" means the sign-off runs of `.ci/run` on commits 19f7f97, 0899340 and 3214438, which gave the same figures.
+Every figure below says whether it comes from the extracted leaves in the whole macro, the schematic, the read model or the logic, and names the run that made it. "CI" means the sign-off run of `.ci/run` on commit 27b5983, which exited 0 (signoff/barreg.toml SIGNOFF OPEN on the power row, signoff/barreg_slice.toml and signoff/barreg_column.toml SIGNOFF PASS).
+
+.. list-table:: Drawn leaves (make slice column)
+   :header-rows: 1
+
+   * - Cell
+     - Width x height
+     - Area
+   * - Bit cell
+     - 6.555 x 1.950 um
+     - 12.78 um2
+   * - barreg_slice (8 cells, heads, NAND2s)
+     - 6.555 x 30.740 um
+     - 201.5 um2
+   * - barreg_halfcol (8 cells, heads)
+     - 6.555 x 25.555 um
+     - 167.5 um2
+   * - barreg_globalbl
+     - 6.555 x 5.405 um
+     - 35.4 um2
+   * - barreg_outlatch
+     - 6.555 x 9.960 um
+     - 65.3 um2
+   * - barreg_wdriver
+     - 6.555 x 5.905 um
+     - 38.7 um2
+   * - One column (slice, half-column, two global bitlines, two output latches, write driver)
+     - 6.555 x 92.93 um
+     - 609.2 um2
+
+Sixteen columns take 9,747 um2 before the decoders, barreg_timing, the logic strip and the straps.
 
 Pins
 ----
@@ -92,48 +122,38 @@ Access and flag times run from the 50% rise of clk at the pin to the last 50% cr
      - The ranges of the mode pin
    * - Clock to data, fast mode
      -
-     - 1.61 ns
+     - 1.81 ns
      - ss
-     - access_fast, extracted slice in the schematic array, CI
+     - access_fast, extracted leaves in the whole macro, CI
    * - Clock to data, slow mode
      -
-     - 1.70 ns
+     - 1.96 ns
      - ss
-     - access_slow, extracted slice in the schematic array, CI
+     - access_slow, extracted leaves in the whole macro, CI
    * - Clock to flag, fast mode
      -
-     - 2.57 ns
+     - 2.87 ns
      - ss
-     - pattern_fast, extracted slice in the schematic array, CI (a few percent uncertain, see below)
-   * - Earliest output change after the rising edge
-     - 0.53 ns
+     - pattern_fast, extracted leaves in the whole macro, CI (a few percent uncertain, see below)
+   * - Output hold, earliest move of an output by 10% of vdd after the rising edge
+     - 0.55 ns
      -
-     - ff
-     - The model bench's one-column transistor reference, extracted slice, CI
-   * - Setup, raddr_a and raddr_b
-     - 0.11 ns
+     - ff, 1.98 V, -40 C, less 0.1 ns
+     - access_fast, extracted leaves in the whole macro, CI and the crossing below
+   * - Setup, every input but mode
+     - 5.0 ns
      -
-     - ss, slow mode
-     - Setup and hold decks, extracted slice in a reduced macro
-   * - Setup, waddr, wdata, we, pinv
-     - 0.01 ns
      -
-     - ss
-     - Setup and hold decks, extracted slice in a reduced macro
-   * - Hold, raddr_a and raddr_b
-     - 0.10 ns
+     - The declared window, met by the routed logic and by the transistor decks (Setup and hold)
+   * - Hold, every input but mode
+     - 0.9 ns
      -
-     - fs
-     - Setup and hold decks, extracted slice in a reduced macro
-   * - Hold, waddr, wdata, we, pinv
-     - 0.24 ns
      -
-     - ss
-     - Setup and hold decks, extracted slice in a reduced macro
+     - The declared window, met by the routed logic and by the transistor decks (Setup and hold)
 
-The behavioural model of the macro takes 1.70 ns and 1.80 ns for clock to data in fast and slow mode, 0.90 ns more for the flags, and drives its outputs unknown from 0.50 ns after the rising edge until the data is valid.
+The behavioural model of the macro takes 1.90 ns and 2.05 ns for clock to data in fast and slow mode, 0.90 ns more for the flags, and drives its outputs unknown from 0.55 ns after the rising edge until the data is valid.
 
-.. list-table:: Timing at each corner (ns), extracted slice in the schematic array, from the access and pattern benches of CI
+.. list-table:: Timing at each corner (ns), extracted leaves in the whole macro, from the access and pattern benches of CI
    :header-rows: 1
 
    * - Figure
@@ -143,104 +163,114 @@ The behavioural model of the macro takes 1.70 ns and 1.80 ns for clock to data i
      - sf
      - fs
    * - Fast-mode access (access_fast)
-     - 1.07
-     - 1.61
-     - 0.83
-     - 0.94
-     - 1.33
+     - 1.21
+     - 1.81
+     - 0.90
+     - 1.04
+     - 1.53
    * - Slow-mode access (access_slow)
-     - 1.14
-     - 1.70
-     - 0.89
-     - 0.98
-     - 1.48
+     - 1.31
+     - 1.96
+     - 0.99
+     - 1.10
+     - 1.77
    * - Flag time, fast mode (pattern_fast)
-     - 1.61
-     - 2.57
-     - 1.25
-     - 1.42
-     - 1.98
-   * - Earliest output change (model bench reference)
-     - 0.66
-     - 0.96
-     - 0.53
-     - 0.60
-     - 0.78
-   * - Clock pin to row-gate enable (access_fast)
-     - 0.32
-     - 0.43
-     - 0.26
-     - 0.29
-     - 0.36
-   * - Row-gate enable to read wordline (access_fast)
-     - 0.14
-     - 0.21
-     - 0.11
-     - 0.13
-     - 0.16
-   * - End of eval before the falling clock edge (access_fast)
-     - 3.18
-     - 2.42
-     - 3.56
-     - 3.34
+     - 1.83
      - 2.87
+     - 1.37
+     - 1.57
+     - 2.27
+   * - Output hold, earliest 10% move (access_fast)
+     - 0.92
+     - 1.40
+     - 0.69
+     - 0.81
+     - 1.13
+   * - Clock pin to clk_l, the logic's clock (access_fast)
+     - 0.12
+     - 0.16
+     - 0.09
+     - 0.10
+     - 0.14
+   * - Clock pin to row-gate enable (access_fast)
+     - 0.33
+     - 0.45
+     - 0.27
+     - 0.30
+     - 0.39
+   * - Row-gate enable to read wordline (access_fast)
+     - 0.13
+     - 0.19
+     - 0.10
+     - 0.12
+     - 0.15
+   * - Read wordline down to local precharge on (access_fast)
+     - 0.19
+     - 0.31
+     - 0.14
+     - 0.17
+     - 0.24
+   * - Local precharge off to read wordline up (access_fast)
+     - 0.06
+     - 0.10
+     - 0.05
+     - 0.05
+     - 0.08
+   * - End of eval before the falling clock edge (access_fast)
+     - 3.10
+     - 2.32
+     - 3.50
+     - 3.27
+     - 2.79
    * - Write wordline after the read closes, fast mode (access_fast)
-     - 4.06
-     - 3.77
-     - 4.23
-     - 4.12
-     - 3.92
+     - 3.94
+     - 3.60
+     - 4.14
+     - 4.02
+     - 3.79
    * - Write wordline after the read closes, slow mode (access_slow)
+     - 0.44
+     - 0.70
+     - 0.31
+     - 0.38
      - 0.54
-     - 0.86
-     - 0.41
-     - 0.48
-     - 0.66
 
-The flag time comes from the fast pattern, whose time step is set for its function figures, so it is a few percent uncertain. Every access figure is converged in the time step to within 1%. The earliest output change is that of a port that reads a 0 after a 1: the output latch opens at the rising edge while the global bitline is still precharged, so the pin falls before the new data arrives. A port that reads a 1 twice dips briefly at the same time.
+The flag time comes from the fast pattern, whose time step is set for its function figures, so it is a few percent uncertain. Every access figure is converged in the time step to within 1%. The output hold is set by a port that reads a 1 twice: the output latch opens at the rising edge while the global bitline is still precharged, so the pin dips before the new data arrives. access_fast reads the 1s of word 15 twice in its last two cycles for that reason. The earliest move over the five corners is 0.69 ns at ff, and a run at ff, 1.98 V and -40 C outside CI gave 0.664 ns (``signoff sim signoff/barreg.toml access_fast --corner ff --at temp=-40``, on commit 33cfb16, where ff itself gave 0.725 ns). That crossing was not run again on the final circuit, whose ff figure is 0.035 ns lower, so it is taken as about 0.63 ns, and the datasheet gives 0.55 ns. That is far more than the hold of a sky130_fd_sc_hd flip-flop, so the latch opens at the same stage as before.
 
 Setup and hold
 --------------
 
-The setup and hold times were found by moving each input's edge toward the rising clock edge in a reduced macro (the mapped logic, barreg_timing, the three decoders and columns 0 and 15, with the extracted slice and the other columns' loads) until a read or a write went wrong, at ss and fs in both modes and at ff for the hold times. doc/setup_hold.rst describes the deck and the judging, and holds the full tables. They come from
+Every input from the system (raddr_a, raddr_b, waddr, wdata, we and pinv) must be stable from 5.0 ns before the rising edge of clk at the pin to 0.9 ns after it. flow/constraint.sdc states the same window: every delay there is taken from the macro's clk pin, with barreg_timing's clk_l driver (0.16 ns at ss and 0.10 ns at ff in access_fast) as the clock's source latency, and the flow routes the logic to it without delay cells. The setup of 5.0 ns is the system's own budget at 100 MHz, and the hold of 0.9 ns covers the clock tree of the routed logic at the slow corner of the flow.
 
-.. code-block:: text
+The transistor decks find the macro well inside that window. They move each input's edge toward the rising clock edge in a reduced macro (the routed logic, barreg_timing, the three decoders and columns 0 and 15 from their extractions, and the other columns' loads) until a read or a write goes wrong. doc/setup_hold.rst describes the deck and the judging and holds the full tables, which come from ``make setup-hold`` outside CI.
 
-   make setup-hold
-
-which ran 35 simulations (124 CPU-minutes), outside CI.
-
-.. list-table:: Smallest passing setup and hold at the pins (ns), fast and slow mode within 2 ps of each other
+.. list-table:: Smallest passing setup and hold at the pins (ns), fast and slow mode
    :header-rows: 1
 
    * - Input
      - Setup ss
      - Setup fs
      - Hold ss
-     - Hold fs
      - Hold ff
    * - raddr_a, raddr_b
-     - 0.027
-     - -0.024
-     - 0.064
-     - 0.102
-     - 0.052
+     - 0.031
+     - -0.126
+     - 0.366
+     - 0.204
    * - waddr, we
-     - 0.008
-     - -0.079
-     - 0.238
-     - 0.177
-     - 0.128
+     - -0.065
+     - -0.148
+     - 0.515
+     - 0.278
    * - wdata, pinv
-     - 0.008
-     - -0.103
-     - 0.213
-     - 0.127
-     - 0.128
+     - -0.136
+     - -0.197
+     - 0.515
+     - 0.278
 
-A read address that changes at its smallest passing setup time still reads the right word, but the wordline of the other address rises to about half of vdd for a moment. The setup time at which that wordline stays below 10% of vdd is 0.081 ns in fast mode and 0.106 ns in slow mode at ss (0.000 and 0.026 ns at fs), and the summary above gives the longer of them. The write inputs share one flip-flop cell and driver, so the waddr and we figures, which were tested in both directions at every step, apply to all four.
+The hold figures come from the final logic netlist. The setup figures come from the same logic routed with buf_2 port buffers and a clkbuf_16 clock tree, before the buffers were removed to save power, and were not run again; without the buffers an input arrives earlier, so they can only shrink. At the smallest passing read-address setup the other address's wordline rises for a moment, and it stays below 10% of vdd from 0.33 ns of setup at ss.
 
-The mode latch holds mode while clk is high. A change from fast to slow mode passed from 0.03 to 0.05 ns after the rising edge of a fast cycle (ss, ff and fs), and a change from slow to fast mode from 4.0 ns after the rising edge of a 50 MHz slow cycle, the closest tried. A change before the rising edge needs 0.031 ns of setup at ss. The window in the pin table (0.05 ns after the falling edge to 1.0 ns before the rising edge) lies inside the measured one.
+The mode latch holds mode while clk is high. On the earlier circuit (the mapped logic, before the standby resize) a change from fast to slow mode passed from 0.03 to 0.05 ns after the rising edge of a fast cycle (ss, ff and fs), and a change from slow to fast mode from 4.0 ns after the rising edge of a 50 MHz slow cycle, the closest tried. On the routed logic a change before the rising edge needs 0.010 ns of setup at ss. The window in the pin table (0.05 ns after the falling edge to 1.0 ns before the rising edge) lies inside the measured one.
 
 Input capacitance
 -----------------
@@ -264,12 +294,12 @@ Input capacitance
      - 0.93
      - 0.89
 
-mode reaches the open mode latch only while clk is low, which is when it may change, so 3.86 fF is its load. The figures come from ``signoff sim benches/characterise.toml pin_capacitance --corner tt`` (scripts/pin_capacitance.py).
+mode reaches the open mode latch only while clk is low, which is when it may change, so 3.86 fF is its load. These figures were measured before the standby resize, whose pfets at the clk and mode inputs are back at their first sizes, and on the mapped logic; the routed logic likewise has no input buffer. They were not measured again. The figures come from ``signoff sim benches/characterise.toml pin_capacitance --corner tt`` (scripts/pin_capacitance.py).
 
 Power and standby
 -----------------
 
-.. list-table:: Power at 100 MHz, two reads and one write of the checkerboard a cycle (mW), extracted slice in the schematic array, pattern_fast of CI
+.. list-table:: Power at 100 MHz, two reads and one write of the checkerboard a cycle (mW), extracted leaves in the whole macro, pattern_fast of CI
    :header-rows: 1
 
    * - tt
@@ -277,22 +307,22 @@ Power and standby
      - ff
      - sf
      - fs
-   * - 1.27
-     - 0.99
-     - 1.70
-     - 1.59
-     - 1.01
+   * - 1.60
+     - 1.25
+     - 2.06
+     - 1.98
+     - 1.30
 
-The power limit of 1.5 mW of the specification applies at tt. At ff and sf, at 1.98 V and 85 C, the macro draws more.
+The specification's power limit of 1.5 mW applies at tt, and the macro misses it by 0.10 mW. The row is open in signoff/pending. A copy of the fast pattern with each kind of block on its own supply put 0.46 mW in barreg_timing (the eval, precharge, latch enable and row-gate enable lines across the array), 0.23 mW in the routed logic, 0.22 mW in the output latches and the pins they drive, 0.21 mW in the write drivers, 0.14 mW in the global bitlines, 0.16 mW in the slices, 0.10 mW in the half-columns and 0.09 mW in the decoders. The design notes record the three changes that took it from 1.92 mW and what remains.
 
-With the clock stopped low the macro draws 2.40 uA at tt and 85 C (schematic, the leakage bench of CI), against the specification's stretch target of 200 nA. Nearly all of it flows through minimum-length pfets that are off in standby. Three attempts at a fix are recorded in the design notes; the last of them reaches 156 nA on the schematic, and none is built.
+With the clock stopped low the macro draws 155 nA at tt and 85 C (the leakage bench of CI, extracted leaves and the routed logic), within the specification's stretch target of 200 nA. Every pfet that is off in that state is 0.18 um long, the cell pull-ups included.
 
 Read model
 ----------
 
 barreg/model.py computes fast and slow read access as a sum of stages. The clock-to-enable and enable-to-wordline stages are gate delays taken from a simulation of barreg_timing and both read decoders at the load of the whole array. The local bitline falls to the NAND2 threshold as C_lbl(V) dV/dt = -(I_stack(V, V_wl(t)) - I_keep(V)), along the wordline's waveform, with the capacitance, read-stack and keeper currents of the extracted slice from DC sweeps and a 1 GHz admittance. The global bitline falls the same way against its pull-down's current along the NAND2 output, and the NAND2, sense inverter, latch and output buffer are gate delays at their loads. In slow mode the strong keeper's current joins the weak keeper's. A held line's droop over an evaluate phase of any length follows C(V) dV/dt = -(I_hold(V) + I_edge(t)), where I_hold is the leakage less both keepers and I_edge the charge that a transient block simulation finds the line giving up at the start of eval.
 
-The model bench (barreg/model_bench.py) runs these block simulations at each corner and a one-column transistor reference of the fast read path (barreg_timing, both read decoders, the extracted slice, the schematic half-column, global bitlines, latches and the output load, with the other 15 columns as gate and wire loads). Benches share no results, so the reference is simulated in the same run.
+The model bench (barreg/model_bench.py) runs these block simulations at each corner and a one-column transistor reference of the fast read path (barreg_timing, both read decoders, the extracted slice, half-column, global bitlines and latches, and the output load, with the other 15 columns as gate and wire loads). Benches share no results, so the reference is simulated in the same run.
 
 .. list-table:: Read model against its transistor reference (ns), CI
    :header-rows: 1
@@ -304,50 +334,64 @@ The model bench (barreg/model_bench.py) runs these block simulations at each cor
      - sf
      - fs
    * - Fast-mode access, model
-     - 1.071
-     - 1.580
-     - 0.838
-     - 0.952
-     - 1.311
-   * - Fast-mode access, reference (extracted slice)
-     - 1.078
-     - 1.609
-     - 0.838
-     - 0.945
-     - 1.335
+     - 1.163
+     - 1.707
+     - 0.887
+     - 1.022
+     - 1.427
+   * - Fast-mode access, reference (extracted leaves)
+     - 1.171
+     - 1.745
+     - 0.884
+     - 1.013
+     - 1.472
    * - Error (model_agreement, limit 15%)
-     - 0.6%
-     - 1.8%
-     - 0.04%
-     - 0.7%
-     - 1.8%
+     - 0.8%
+     - 2.2%
+     - 0.3%
+     - 0.9%
+     - 3.1%
+   * - Local bitline stage error (model_lbl_stage, limit 15%)
+     - 0.9%
+     - 2.7%
+     - 0.5%
+     - 0.4%
+     - 2.8%
+   * - Global bitline stage error (model_gbl_stage, limit 15%)
+     - 1.5%
+     - 8.2%
+     - 3.1%
+     - 1.5%
+     - 14.7%
    * - Slow-mode access, model
-     - 1.126
-     - 1.622
-     - 0.900
-     - 0.999
-     - 1.380
-   * - Slow-mode access, reference (extracted slice)
-     - 1.133
-     - 1.684
-     - 0.888
-     - 0.977
-     - 1.469
+     - 1.220
+     - 1.748
+     - 0.957
+     - 1.072
+     - 1.503
+   * - Slow-mode access, reference (extracted leaves)
+     - 1.258
+     - 1.861
+     - 0.958
+     - 1.064
+     - 1.679
    * - Held-line droop over 500 ns, model (mV)
-     - 36.7
-     - 30.7
-     - 17.6
-     - 23.0
-     - 26.9
+     - 5.1
+     - 4.8
+     - 4.7
+     - 5.5
+     - 1.5
 
-The reference agrees with the whole macro's access_fast to within 0.8% at every corner. At ff the model's droop of 17.6 mV compares with 22.5 mV from the droop bench.
+The stage rows compare the modelled local and global bitline stages with the same stages of the reference, because the other stages of the model are gate delays simulated on the same blocks as the reference and agree with it by construction. The global stage is the weaker of the two: the global bitline's 1 GHz admittance near the sense threshold includes the sense inverter's gain, which the model integrates as capacitance, and at fs its error comes within 0.3% of the row. The model's keeper headroom (model_keeper_headroom), the multiple of the strong keeper's current at which its slow-mode local bitline stage reaches the 4.0 ns budget at fs and 85 C, is 1.62 against a bound of 1.
 
-The model also serves what is too long for CI. Over the supply and temperature range at all five process corners (``make model-sweep``, 45 points, the read model with its block simulations) the fast-mode access lies between 0.78 ns (ff, 1.98 V, -40 C) and 1.58 ns (ss, 1.62 V, -40 C), and the slow-mode access between 0.81 ns and 1.66 ns (ss, 1.62 V, 85 C). The droop of a held line peaks within the first nanosecond of eval at 11 to 44 mV and then settles below 1 mV, where the keepers balance leakage, so it is the same for a 500 ns high phase at 1 MHz and for one of 10 us. With a 50% duty cycle the write pulse, which must end within the low phase, sets the highest clock in both modes: 165 MHz at ss and 1.62 V, 173 to 220 MHz at the other corners at 1.62 V, and more at higher supplies. The specification's 100 MHz fast range and 50 MHz slow range lie well inside.
+The reference reads 1 to 4% faster than the whole macro's access_fast (1.171 against 1.209 ns at tt, 1.745 against 1.814 ns at ss), whose 16 columns and both ports discharge at once.
+
+The model also serves what is too long for CI. On commit 19f7f97, before the standby resize and the drawn leaves (the sweep was not run again), over the supply and temperature range at all five process corners (``make model-sweep``, 45 points, the read model with its block simulations) the fast-mode access lies between 0.78 ns (ff, 1.98 V, -40 C) and 1.58 ns (ss, 1.62 V, -40 C), and the slow-mode access between 0.81 ns and 1.66 ns (ss, 1.62 V, 85 C). The droop of a held line peaks within the first nanosecond of eval at 11 to 44 mV and then settles below 1 mV, where the keepers balance leakage, so it is the same for a 500 ns high phase at 1 MHz and for one of 10 us. With a 50% duty cycle the write pulse, which must end within the low phase, sets the highest clock in both modes: 165 MHz at ss and 1.62 V, 173 to 220 MHz at the other corners at 1.62 V, and more at higher supplies. The specification's 100 MHz fast range and 50 MHz slow range lie well inside.
 
 Logic
 -----
 
-barreg_logic goes through the PDK's stock OpenROAD flow for sky130hd (``make flow``, flow/), with a 100 MHz clock, inputs from the system at most 5.0 ns after the rising edge, read bits from the latches at the 3.0 ns access limit, flags needed 4.0 ns before the next edge, row selects 1.0 ns and write controls 5.5 ns after the edge, and a 5% derate. It routes on an 80 by 80 um die with 74 cells after synthesis.
+barreg_logic goes through the PDK's stock OpenROAD flow for sky130hd (``make flow``, flow/) with settings of its own: no port buffers (the flow's default is the delay cell clkdlybuf4s15_1) and a clock tree of clkbuf_4. The constraints take every delay from the macro's clk pin, with clk_l's delay as the clock's source latency: a 100 MHz clock, inputs from the system from 0.9 ns to 5.0 ns after the rising edge, read bits from the latches at the 3.0 ns access limit, flags needed 4.0 ns before the next edge, row selects 1.0 ns and write controls 5.5 ns after the edge, and a 5% derate. It routes on an 80 by 80 um die with 74 cells and a clock tree of eight, and the flow adds no delay cell. Every transistor bench simulates this routed netlist (scripts/logic_spice.py, clock root driven by clk_l), and a test checks that the netlist they include has exactly its cells.
 
 .. list-table:: Logic timing after routing, CI
    :header-rows: 1
@@ -356,13 +400,13 @@ barreg_logic goes through the PDK's stock OpenROAD flow for sky130hd (``make flo
      - Setup slack
      - Hold slack
    * - slow (ss, 100 C, 1.60 V)
-     - 0.00 ns
-     - 0.77 ns
+     - 0.63 ns
+     - 0.10 ns
    * - fast (ff, -40 C, 1.95 V)
-     - 0.00 ns
-     - 0.25 ns
+     - 0.29 ns
+     - 0.30 ns
 
-A read address that arrives at its 5.0 ns budget reaches the latches as they open at the falling edge, and the latches borrow time within their limit, which OpenSTA reports as zero slack. The latches borrow up to 1.09 ns at the slow corner, against a limit of about 4.7 ns, and the worst flip-flop or output path has 0.80 ns of slack there (perr_b). The route has no violation.
+The route has no violation and the read-address latches borrow no time.
 
 The logic's Icarus benches (``make logic_bench``) drive the behavioural model of the whole macro with the transistor pattern in fast and slow mode and with 4,000 random cycles from a fixed seed, and judge every read and flag before the next rising edge. A power-up test drives barreg_logic alone, as RTL and as the mapped netlist with the PDK's cell models, from unknown state and finds no unknown output after the first rising edge.
 
@@ -420,51 +464,71 @@ Results
      - 0
      - 0
      - every corner
-     - extracted slice in the schematic array
+     - extracted leaves in the whole macro
    * - Slow pattern, bits read wrong (function_slow, function_slow_tt)
      - 0
      - 0
      - every corner
-     - extracted slice in the schematic array
+     - extracted leaves in the whole macro
    * - Parity flag errors on transistors (parity_flag)
      - 0
      - 0
      - every corner
-     - extracted slice in the schematic array
+     - extracted leaves in the whole macro
    * - Fast-mode access (access_fast)
      - 3.0 ns
-     - 1.61 ns
+     - 1.81 ns
      - ss
-     - extracted slice in the schematic array
+     - extracted leaves in the whole macro
    * - Slow-mode access (access_slow)
      - 8.0 ns
-     - 1.70 ns
+     - 1.96 ns
      - ss
-     - extracted slice in the schematic array
-   * - Slow-mode droop, 500 ns (droop_slow)
+     - extracted leaves in the whole macro
+   * - Slow-mode droop, 500 ns, mirrored neighbour falling (droop_slow)
      - 150 mV
-     - 22.5 mV
+     - 26.0 mV
      - ff
-     - extracted slice in a schematic column
+     - extracted leaves in one column
+   * - Slice and half-column droop alone (slice_droop, halfcol_droop)
+     - 150 mV
+     - 22.5 and 16.5 mV
+     - ff
+     - extracted leaf alone
    * - Write at 1.62 V and -40 C, 50 samples (write_flip)
      - 50 of 50
-     - 50 of 50, slowest flip 0.23 ns
+     - 50 of 50, slowest flip 0.21 ns
      - ss
-     - schematic
+     - extracted write driver, schematic cells
    * - Hold static noise margin, mean less 3 sigma (hold_snm)
      - 250 mV
-     - 560 mV
+     - 552 mV
      - sf
      - schematic
    * - Power at 100 MHz (power)
      - 1.5 mW
-     - 1.27 mW
+     - 1.60 mW, missed and open
      - tt
-     - extracted slice in the schematic array
-   * - Model against the extracted slice (model_agreement)
+     - extracted leaves in the whole macro
+   * - Column periphery levels (globalbl_function, outlatch_function, wdriver_function)
+     - 0
+     - 0
+     - every corner
+     - extracted leaf alone
+   * - Model against its reference (model_agreement)
      - 15%
-     - 1.8%
-     - ss
+     - 3.1%
+     - fs
+     - model and extracted leaves
+   * - Modelled bitline stages against the reference (model_lbl_stage, model_gbl_stage, own)
+     - 15%
+     - 2.8% and 14.7%
+     - fs
+     - model and extracted leaves
+   * - Model's strong keeper headroom (model_keeper_headroom, own)
+     - at least 1
+     - 1.62
+     - fs, 85 C
      - model and extracted slice
    * - Parity flag errors on the model (parity_flag_model)
      - 0
@@ -478,29 +542,34 @@ Results
      - logic
    * - Logic route violations and slack (logic_route and four slack rows)
      - 0, at least 0 ns
-     - 0, 0.00 ns
-     - slow and fast
+     - 0, 0.10 ns
+     - slow
      - routed logic
    * - Slow read against the keepers, 50 samples (keeper_contention, keeper_contention_hot, own)
      - 4.0 ns
-     - 0.68 ns
+     - 1.09 ns
      - fs, 85 C
      - extracted slice
    * - Write wordline after the read closes (read_before_write_fast, read_before_write_slow, own)
      - at least 0.1 ns
-     - 0.41 ns
+     - 0.31 ns
      - ff, slow mode
-     - extracted slice in the schematic array
+     - extracted leaves in the whole macro
+   * - Output hold (output_hold, own)
+     - at least 0.55 ns
+     - 0.69 ns
+     - ff
+     - extracted leaves in the whole macro
    * - Stretch: fast-mode access at ss (access_fast_slow_corner)
      - 2.0 ns
-     - 1.61 ns
+     - 1.81 ns
      - ss
-     - extracted slice in the schematic array
+     - extracted leaves in the whole macro
    * - Stretch: standby leakage at 85 C (standby_leakage)
      - 200 nA
-     - 2404 nA, missed
+     - 155 nA
      - tt
-     - schematic
+     - extracted leaves in the whole macro
 
 Figures
 -------
@@ -509,11 +578,11 @@ The plots are written from run outputs by the scripts named under each.
 
 .. figure:: barreg_access.png
 
-   Read access against supply at every process corner and at -40, 25 and 85 C, read model (``make model-sweep``, then scripts/plot_model.py).
+   Read access against supply at every process corner and at -40, 25 and 85 C, read model (``make model-sweep``, then scripts/plot_model.py), on commit 19f7f97: the earlier circuit, before the standby resize and the drawn leaves. The sweep was not run again.
 
 .. figure:: barreg_bitline.png
 
-   Left: the local bitline and read wordline of the one-column transistor reference at tt in a fast and a slow read of a 1 (the model bench, ``signoff sim signoff/barreg.toml model --corner tt``). Right: the droop of a held line in slow mode against evaluate time, read model, at 85 C at every process corner (scripts/plot_bitline.py).
+   Left: the local bitline and read wordline of the one-column transistor reference at tt in a fast and a slow read of a 1 (the model bench, ``signoff sim signoff/barreg.toml model --corner tt``). Right: the droop of a held line in slow mode against evaluate time, read model, at 85 C at every process corner (scripts/plot_bitline.py). Both on commit 19f7f97, the earlier circuit; not made again.
 
 .. figure:: barreg_butterfly.png
 
@@ -522,3 +591,7 @@ The plots are written from run outputs by the scripts named under each.
 .. figure:: barreg_slice_layout.png
 
    The drawn read slice (``make slice``, then scripts/plot_layout.py).
+
+.. figure:: barreg_column_layout.png
+
+   The drawn leaves of two mirrored columns stacked in floorplan order, from the bottom: write driver, slice with its heads up, two global bitlines, two output latches, half-column with its heads down (``make slice column``, then ``scripts/plot_layout.py --column``). The leaves abut without their straps, which the top cell will draw.

@@ -51,7 +51,9 @@ Three attempts were simulated on the schematic with the leakage bench at tt and 
      - Attempt 2, and the cell pull-ups at 0.18 um
      - 156 nA
 
-Attempt 2 costs fast-mode access at ss: 1.595 ns against 1.408 ns on the schematic, because the clock path of barreg_timing is slower (0.52 ns to the row-gate enable against 0.43 ns). Attempt 3 meets the stretch row on the schematic, but the drawn cell does not take a 0.18 um pull-up: the cell row then breaks the n-well spacing rule (nwell.2a, 8 errors in KLayout and 9 in Magic). None of the three is built. The change needs the cell redrawn with a merged n-well and the timing block's clock path resized, and every row judged again.
+Attempt 2 costs fast-mode access at ss: 1.595 ns against 1.408 ns on the schematic, because the clock path of barreg_timing is slower (0.52 ns to the row-gate enable against 0.43 ns). Attempt 3 met the stretch row on the schematic, but the old drawn cell did not take a 0.18 um pull-up, because the cell row then broke the n-well spacing rule (nwell.2a).
+
+The fix that is built is attempt 3 on the redrawn cell, whose well is painted from its devices: every pfet that is off with the clock stopped low is 0.18 um long at 1.25 times its width, and the cell pull-ups are 0.42/0.18 um. The leakage bench at tt and 85 C then gave 156.8 nA on the schematic and 163.2 nA with every leaf of the column extracted and the routed logic. The pfets of the read path's rising edges were widened to win back access: the second clock inverter (6.5 um), the first and last stage of each row-gate enable driver (2.1 and 20 um), the sense inverter (2.0 um) and the output buffer (3.2 um), with the output latch's storage nfet at 1.0 um for the falling edge that turns the output buffer on. access_fast at ss went from 1.596 ns after the resize to 1.528 ns on the schematic. With the leaves extracted it is 1.81 ns, and the split of one read at ss puts the extra time in the wiring of the drawn leaves: 0.32 ns from wordline to local bitline, 0.22 ns from there through the NAND2, 0.07 ns on the global bitline, 0.11 ns in the sense inverter and 0.44 ns in the latch and output buffer before the storage nfet was widened.
 
 Compact cell
 ------------
@@ -119,6 +121,8 @@ CI time
 -------
 
 The first whole CI run took 66 minutes of wall time and 256 CPU-minutes, against 240 CPU-minutes planned. The five pattern_fast runs took 101 CPU-minutes, the five pattern_slow runs 70 and the ten access runs 48. Most of the remaining 37 CPU-minutes went to the 50 write samples, about 50 s each and mostly parsing. The Newton iteration counts stayed under the plan's 3,000 a cycle (about 1,100 a 10 ns cycle in pattern_fast), so the excess comes from the cost of each iteration. Only four runs share the 8 cores at a time, because a whole-macro run needs 4.3 GB. With the integration settings from the convergence check, device bypass in the fast decks, a write sample of one 100 MHz cycle and the faults on short benches, the CI runs of commits 5483657 and 75dc49c took 182.8 and 173.4 CPU-minutes and 48 and 45 minutes of wall time, with the extracted slice, its own configuration, the keeper contention rows and three faults added. With the read model (about 8.6 CPU-minutes over five corners), the logic bench, the OpenROAD flow (about 1.2) and the parity fault added, the CI runs of commits 19f7f97, 0899340 and 3214438 took 152.5, 129.1 and 141.3 CPU-minutes and 42, 36 and 39 minutes of wall time. Their whole-macro runs had the same Newton iteration counts as the earlier runs and took less time, so the cost of an iteration varies from run to run on this machine.
+
+The CI run of commit 27b5983, with every leaf of the column extracted, the routed logic in every whole-macro bench, a fifth access_fast cycle, the column periphery's own configuration, the half-column's droop row, the model's stage and keeper rows and the model fault, took 186.4 CPU-minutes and 51 minutes of wall time, against 141.3 and 39 for commit 3214438. The cost of each whole-macro run, before (3214438) and after (27b5983), in ngspice minutes a run: pattern_fast 8.2 to 9.3 against 9.2 to 10.4, pattern_slow 5.2 to 6.8 against 6.4 to 7.9, access_fast about 3.2 against 4.0 to 4.2 (with a fifth cycle), access_slow about 4.1 against 4.3 to 4.9. The Newton iteration counts stayed about the same (pattern_fast 15,645 to 17,745), so each iteration costs more: the routed logic adds its clock tree and 74 cells, and the extracted leaves add their wiring nodes. A whole-macro run with the routed logic peaks at 4.86 GB (access_fast at ss), so four still run at a time on 24 GB.
 
 Strong keeper that did nothing
 ------------------------------
@@ -247,3 +251,5 @@ Model under a planted fault
 ---------------------------
 
 With strong_keeper_size applied to a clone of commit c1a8b36 (the slice's strong keeper and its enable drawn at the nand2 pfet size) and the slice redrawn by ``make all``, ``signoff sim signoff/barreg.toml model --corner fs`` gave a slow-mode model access of 1.707 ns against 1.380 ns on the clean design, and a fast-mode access of 1.330 ns against 1.311 ns (the clean figures from the CI run of commit 19f7f97). Its transistor reference gave 2.149 ns and 1.469 ns in slow mode. The model's slow-mode error grows to 20.6% under the fault, where the stronger keeper holds the line near the nand2 threshold for longer than the quasi-static currents predict.
+
+On commit 27b5983, in the CI run, the faults check applied strong_keeper_size to the model's own row at fs and 85 C. The model's keeper headroom, the multiple of the drawn strong keeper's current at which its slow-mode local bitline stage reaches the 4.0 ns budget, was 0.846 under the fault against 1.616 clean, so model_keeper_headroom failed as planned. Under the fault the model's slow read stops at 1.136 V, short of the NAND2 threshold of 0.924 V, and the reference's slow read returns 0, so no slow-mode access is printed (1.643 ns model and 1.811 ns reference clean). The fast-mode figures moved little: model access 1.521 against 1.479 ns clean, reference 1.562 against 1.513 ns.

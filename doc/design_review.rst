@@ -100,7 +100,7 @@ The plan of the macro was reviewed before and during the first cut by reading an
    * - R18
      - medium
      - The wire loads assumed 5 um columns and 3 um rows.
-     - scripts/body.py takes the drawn slice's 10.6 um column width and 27.255 um height for the wires that cross the array, and the slices' own wiring comes from their extraction.
+     - barreg/floorplan.py holds the drawn pitches (now a 6.555 um column, a 30.74 um slice and a 25.555 um half-column), scripts/body.py takes from it the wires that no drawn leaf holds, and the leaves' own wiring comes from their extraction.
      - access_fast and access_slow at every corner with the extracted slice.
    * - R19
      - medium
@@ -130,7 +130,7 @@ The plan of the macro was reviewed before and during the first cut by reading an
    * - R24
      - high
      - The transistor benches simulated Yosys's mapped logic, while the routed logic held 29 dlygate4sd3_1 and 92 clkdlybuf4s15_1 that its zero input hold had bought. The datasheet's read-address setup of 0.11 ns came from the mapped netlist and was false for the routed one.
-     - The benches include the routed netlist of the stock flow (scripts/logic_spice.py, clock root on clk_l). The port buffers are buf_2 rather than the flow's default clkdlybuf4s15_1, every delay of the constraint file is taken from the macro's clk pin with clk_l's 0.09 to 0.20 ns as source latency, and the inputs are constrained with the declared window (setup 5.0 ns at 100 MHz, hold 0.75 ns), so the flow adds no delay cell. Setup and hold were characterised again on the routed netlist.
+     - The benches include the routed netlist of the stock flow (scripts/logic_spice.py, clock root on clk_l). The port buffers are buf_2 rather than the flow's default clkdlybuf4s15_1, every delay of the constraint file is taken from the macro's clk pin with clk_l's 0.09 to 0.20 ns as source latency, and the inputs are constrained with the declared window (setup 5.0 ns at 100 MHz, hold 0.9 ns), so the flow adds no delay cell. The flow buffers no port and builds its clock tree from clkbuf_4, which saved 0.16 mW. Setup and hold were characterised again on the routed netlist, the hold a second time on the final one.
      - tests/test_logic.py checks that the netlist the benches include has exactly the routed netlist's cells and no delay cell. logic_setup_* and logic_hold_* with the declared window. ``make setup-hold`` on the routed netlist (doc/setup_hold.rst).
    * - R25
      - medium
@@ -141,7 +141,7 @@ The plan of the macro was reviewed before and during the first cut by reading an
      - medium
      - No fault showed in CI that the model follows the circuit. The keeper fault failed a transistor row only, and it moved the model's fast access by 1.4%.
      - The model computes the multiple of the strong keeper's current at which its slow-mode local bitline stage reaches the 4.0 ns budget at fs and 85 C (keeper_headroom), and a row of the project's own holds it at 1 or more. A second fault entry applies the keeper fault's patch to that row.
-     - model_keeper_headroom, and the faults check of strong_keeper_size on it (0.90 under the fault against 1.72 clean at fs and 85 C, design notes).
+     - model_keeper_headroom, and the faults check of strong_keeper_size on it (0.85 under the fault against 1.62 clean at fs and 85 C in the CI run of commit 27b5983, design notes).
    * - R27
      - medium
      - A port that reads a 1 twice dips at the rising edge, because the output latch opens while the global bitline is still precharged. rdata moved by 10% of vdd 0.445 ns after clk at ff, 1.98 V and -40 C, against the behavioural model's T_OH of 0.50 ns.
@@ -176,14 +176,14 @@ The plan of the macro was reviewed before and during the first cut by reading an
      - medium
      - The leakage fix of the design notes drew 156 nA against a 150 nA target, and every rising edge of the read path is driven by a pfet that is off in standby.
      - Every pfet that is off with the clock stopped low is 0.18 um long at 1.25 times its width (the cell pull-ups at 0.42/0.18 um), and the clock path, the row-gate enable drivers, the sense inverter, the output buffer and the latch's storage inverter are resized for the read edge.
-     - standby_leakage at tt and 85 C, and access_fast with its stretch row at ss.
+     - standby_leakage at tt and 85 C (155 nA in CI), and access_fast with its stretch row at ss (1.81 ns). The power row, which the drawn leaves and the routed logic took over its limit, is open with three attempts (signoff/pending, design notes).
    * - R34
      - medium
      - Making the flow's input delays the old setup and hold would fail logic_setup_slow or bring the delay cells back through the hold repair.
-     - The hold is declared first (0.75 ns from the macro's clk pin, above the clock tree's insertion plus clk_l at the slow corner), the maximum input delay stays at the system's 5.0 ns, and the datasheet gives the same window as the constraint file.
+     - The hold is declared first (0.9 ns from the macro's clk pin, above the clock tree's insertion plus clk_l at the slow corner with no input buffer), the maximum input delay stays at the system's 5.0 ns, and the datasheet gives the same window as the constraint file.
      - logic_setup_* and logic_hold_*, the routed netlist's cell counts (tests/test_logic.py), and the setup and hold characterisation on the routed netlist.
    * - R35
      - medium
      - The routed logic, the whole macro's access runs, its drc, lvs and pex and the drawn leaves would take CI to 193 to 221 CPU-minutes, and a run with the routed logic holds about 4.9 GB.
-     - The delay cells stay out, a whole-macro run was measured at 4.86 GB with the routed logic, so CI keeps one run a 5 GB, and the CPU of every part is printed and kept in the README.
+     - The delay cells stay out, a whole-macro run was measured at 4.86 GB with the routed logic, so CI keeps one run a 5 GB, and the CPU of every part is printed and kept in the README (186.4 CPU-minutes and 51 minutes of wall time for commit 27b5983).
      - CI's CPU and wall time and the ngspice minutes of every bench, printed at the end of .ci/run.

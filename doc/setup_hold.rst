@@ -95,7 +95,7 @@ The smallest passing offset is the last one before the first failure, going from
 
 The search starts with a coarse run at offsets from 0.6 to -0.3 ns in steps of 150 ps (for mode after the falling edge 0.6, 0.3, 0, -0.3, -1, -2, -3 and -4.5 ns). A second run splits the interval between the last passing and the first failing offset into steps of 25 ps or, where nothing failed, extends the range by five steps of 150 ps. A third run follows where an interval is still wider than 25 ps, and for a read address also where its step from a clean wordline to a runt is wider than 25 ps. A runt is a peak of the other read word's wordline above 10% of vdd during the read, and a wordline below that is clean. Every figure below has a resolution of 25 ps at the source.
 
-The measured figures are judged against the window that the flow's constraints declare and that the datasheet gives. Every SoC input (raddr_a, raddr_b, waddr, wdata, we and pinv) must be stable from 5.0 ns before the rising edge of clk at the pin to 0.75 ns after it, so no measured setup may exceed 5.0 ns and no measured hold 0.75 ns at any corner run.
+The measured figures are judged against the window that the flow's constraints declare and that the datasheet gives. Every SoC input (raddr_a, raddr_b, waddr, wdata, we and pinv) must be stable from 5.0 ns before the rising edge of clk at the pin to 0.75 ns after it, so no measured setup may exceed 5.0 ns at any corner run. The tables under Results were made while the declared hold was 0.75 ns, and the hold runs under Final logic netlist against today's 0.9 ns.
 
 Results
 -------
@@ -321,6 +321,29 @@ A read address that changes at the smallest passing setup time still reads right
      - slow
      - 0.331, runt 102% of vdd
      - 0.156, runt 103% of vdd
+
+Final logic netlist
+-------------------
+
+The tables above were made on the routed logic with buf_2 port buffers and a clkbuf_16 clock tree. To cut its power the logic was then routed again without port buffers and with a clkbuf_4 clock tree (74 cells and a clock tree of eight), and the declared hold rose to 0.9 ns so that the flow still adds no delay cell. The inputs now reach the registers and latches sooner and the tree is slower, so the hold runs were repeated on that netlist at ss and ff in both modes (8 runs, 36.9 CPU-minutes). Fast and slow mode agree to within 2 ps except for wdata and pinv at ff, where the slow-mode figure is given in parentheses.
+
+.. list-table:: Hold at the pins on the final logic netlist (ns), limit 0.9 ns
+   :header-rows: 1
+
+   * - Input
+     - ss
+     - ff
+   * - raddr_a, raddr_b
+     - 0.366
+     - 0.204
+   * - waddr, we
+     - 0.515
+     - 0.278
+   * - wdata, pinv
+     - 0.515
+     - 0.278 (0.228)
+
+The setup runs, fs and the mode window were not repeated on the final netlist. Without its input buffers an input arrives earlier, so its setup can only shrink, by about the buffer's 0.15 ns at the slow corner of the flow.
 
 Running
 -------
