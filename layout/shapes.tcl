@@ -161,3 +161,87 @@ proc pin {name layer x1 y1 x2 y2 {index ""}} {
         port make $index
     }
 }
+
+# Contacts, li1 points and metal1 tracks of one row of placed devices, and the
+# row's base above its down tracks: groups, up_points, down_points, up_tracks,
+# down_tracks and yb.
+proc row_plan {placed up down met2 y0} {
+    global shapes
+    # contacts, neighbours on one net joined by a bar
+    set groups {}
+    set count [llength $placed]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $placed $i] name key cx gate source drain
+        set shape $shapes($key)
+        set source_box [shift [dict get $shape s] $cx 0]
+        set drain_box [shift [dict get $shape d] $cx 0]
+        set gate_box [shift [dict get $shape g] $cx 0]
+        set last [lindex $groups end]
+        if {$i > 0 && [lindex $last 0] eq "contact" && [lindex $last 1] eq $source && [lindex $last 5] eq "d"} {
+            set groups [lreplace $groups end end [list bar $source $i [lindex $last 3] $source_box]]
+        } else {
+            lappend groups [list contact $source $i $source_box $gate_box s]
+        }
+        lappend groups [list contact $drain $i $drain_box $gate_box d]
+    }
+
+    # Where a lone contact goes up, its li1 strip runs 0.175 um clear of
+    # the device's own gate contact.
+    set up_points {}
+    set down_points {}
+    foreach group $groups {
+        lassign $group type net
+        if {$type eq "bar"} {
+            lassign $group type net index left_box right_box
+            set x [expr {([lindex $left_box 0] + [lindex $right_box 2]) / 2.0}]
+        } else {
+            lassign $group type net index box gate_box side
+            if {$net ni $up} {
+                set x [centre_x $box]
+            } elseif {$side eq "s"} {
+                set x [expr {[lindex $gate_box 0] - 0.26}]
+            } else {
+                set x [expr {[lindex $gate_box 2] + 0.26}]
+            }
+        }
+        if {$net in $up} {
+            lappend up_points [list $net $x $group]
+        } elseif {$net in $down} {
+            lappend down_points [list $net $x $group]
+        }
+    }
+    foreach device $placed {
+        lassign $device name key cx gate
+        if {$gate in $up} {
+            lappend up_points [list $gate $cx [list gate $name]]
+        }
+    }
+
+    # tracks
+    set up_spans {}
+    foreach point $up_points {
+        set up_spans [widen $up_spans [lindex $point 0] [lindex $point 1]]
+    }
+    set down_spans {}
+    foreach point $down_points {
+        set down_spans [widen $down_spans [lindex $point 0] [lindex $point 1]]
+    }
+    dict for {net x} $met2 {
+        if {$net in $up} {
+            set up_spans [widen $up_spans $net $x]
+        } elseif {$net in $down} {
+            set down_spans [widen $down_spans $net $x]
+        }
+    }
+    set up_tracks [pack $up $up_spans]
+    set down_tracks [pack $down $down_spans]
+
+    # heights
+    set down_count 0
+    dict for {net track} $down_tracks {
+        set down_count [expr {max($down_count, [lindex $track 0] + 1)}]
+    }
+    set yb [expr {$y0 + 0.20 + ($down_count - 1) * 0.40 + 0.25}]
+    return [dict create groups $groups up_points $up_points down_points $down_points \
+        up_tracks $up_tracks down_tracks $down_tracks yb $yb]
+}
