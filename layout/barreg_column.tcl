@@ -134,70 +134,7 @@ proc draw_row {y0 specs well options} {
     }
     set result [dict create top [expr {[lindex $level_y end] + 0.20}] track_y $track_y]
 
-    # devices
-    foreach device $placed {
-        lassign $device name key cx
-        lassign [dict get $shapes($key) origin] dx dy
-        box values 0 0 0 0
-        getcell [dict get $shapes($key) cell] child 0 0 parent [grid [expr {$cx + $dx}]] [grid [expr {$yb + $dy}]]
-        dict set result gate $name [shift [dict get $shapes($key) g] $cx $yb]
-    }
-
-    # bars
-    foreach group $groups {
-        if {[lindex $group 0] ne "bar"} continue
-        lassign $group type net index left_box right_box
-        rect locali [lindex $left_box 0] [expr {$yb + max([lindex $left_box 1], [lindex $right_box 1])}] \
-            [lindex $right_box 2] [expr {$yb + min([lindex $left_box 3], [lindex $right_box 3])}]
-    }
-
-    # li1 up
-    foreach point $up_points {
-        lassign $point net x group
-        set ty [dict get $track_y $net]
-        set type [lindex $group 0]
-        if {$type eq "gate"} {
-            set gate_box [dict get $result gate [lindex $group 1]]
-            rect locali [lindex $gate_box 0] [lindex $gate_box 1] [lindex $gate_box 2] [expr {$ty + 0.085}]
-        } elseif {$type eq "bar"} {
-            lassign [lindex $group 3] x1 y1 x2 y2
-            lassign [lindex $group 4] x3 y3 x4 y4
-            rect locali [expr {$x - 0.085}] [expr {$yb + max($y1, $y3)}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
-            # fill beside the taller contact too, or li1 leaves a narrow slot
-            rect locali $x1 [expr {$yb + $y1}] [expr {$x + 0.085}] [expr {$yb + $y2}]
-            rect locali [expr {$x - 0.085}] [expr {$yb + $y3}] $x4 [expr {$yb + $y4}]
-        } else {
-            lassign [shift [lindex $group 3] 0 $yb] x1 y1 x2 y2
-            rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] [expr {$ty + 0.085}]
-            rect locali [expr {min($x - 0.085, $x1)}] $y1 [expr {max($x + 0.085, $x2)}] $y2
-        }
-        mcon $x $ty
-    }
-
-    # li1 down
-    foreach point $down_points {
-        lassign $point net x group
-        set ty [dict get $track_y $net]
-        set y2 [expr {$yb + [lindex $group 3 1] + 0.17}]
-        if {[lindex $group 0] eq "bar"} {
-            set y2 [expr {max($y2, $yb + [lindex $group 4 1] + 0.17)}]
-        }
-        rect locali [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] $y2
-        mcon $x $ty
-    }
-
-    # metal1 tracks and their vias to metal2
-    foreach tracks [list $up_tracks $down_tracks] {
-        dict for {net track} $tracks {
-            lassign $track index x1 x2
-            set ty [dict get $track_y $net]
-            rect metal1 [expr {$x1 - 0.145}] [expr {$ty - 0.115}] [expr {$x2 + 0.145}] [expr {$ty + 0.115}]
-            if {[dict exists $met2 $net]} {
-                via1 [dict get $met2 $net] $ty
-            }
-        }
-    }
-    return $result
+    return [draw_plan $placed $plan $met2 $track_y $result]
 }
 
 # A supply rail on metal1 along a block edge, over its own tap: the p tap
