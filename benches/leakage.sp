@@ -40,7 +40,6 @@ v_raddr_b3 raddr_b3_src 0 0
 
 * uic skips the operating point, which is very slow on the whole macro
 * gear integration, because trapezoidal ringing after the start swamps the leakage
-* the current is within 2% of its final value after 50 ns
 .option method=gear
 .save i(vmacro)
 .tran 10p 60n 0 1n uic

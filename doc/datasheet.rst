@@ -315,7 +315,7 @@ Power and standby
 
 The specification's power limit of 1.5 mW applies at tt, and the macro misses it by 0.10 mW. The row is open in signoff/pending. A copy of the fast pattern with each kind of block on its own supply put 0.46 mW in barreg_timing (the eval, precharge, latch enable and row-gate enable lines across the array), 0.23 mW in the routed logic, 0.22 mW in the output latches and the pins they drive, 0.21 mW in the write drivers, 0.14 mW in the global bitlines, 0.16 mW in the slices, 0.10 mW in the half-columns and 0.09 mW in the decoders. The design notes record the three changes that took it from 1.92 mW and what remains.
 
-With the clock stopped low the macro draws 155 nA at tt and 85 C (the leakage bench of CI, extracted leaves and the routed logic), within the specification's stretch target of 200 nA. Every pfet that is off in that state is 0.18 um long, the cell pull-ups included.
+With the clock stopped low the leakage bench of CI (extracted leaves and the routed logic) averages 155 nA at tt and 85 C from 50 to 60 ns after its start, while the current is still falling, so the settled standby current is lower. That is within the specification's stretch target of 200 nA. Every pfet that is off in that state is 0.18 um long, the cell pull-ups included.
 
 Read model
 ----------
@@ -567,7 +567,7 @@ Results
      - extracted leaves in the whole macro
    * - Stretch: standby leakage at 85 C (standby_leakage)
      - 200 nA
-     - 155 nA
+     - 155 nA, 50 to 60 ns after the start, still settling
      - tt
      - extracted leaves in the whole macro
 

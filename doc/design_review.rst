@@ -176,7 +176,12 @@ The plan of the macro was reviewed before and during the first cut by reading an
      - medium
      - The leakage fix of the design notes drew 156 nA against a 150 nA target, and every rising edge of the read path is driven by a pfet that is off in standby.
      - Every pfet that is off with the clock stopped low is 0.18 um long at 1.25 times its width (the cell pull-ups at 0.42/0.18 um), and the clock path, the row-gate enable drivers, the sense inverter, the output buffer and the latch's storage inverter are resized for the read edge.
-     - standby_leakage at tt and 85 C (155 nA in CI), and access_fast with its stretch row at ss (1.81 ns). The power row, which the drawn leaves and the routed logic took over its limit, is open with three attempts (signoff/pending, design notes).
+     - standby_leakage at tt and 85 C (155 nA in CI, still settling), and access_fast with its stretch row at ss (1.81 ns). The power row, which the drawn leaves and the routed logic took over its limit, is open with three attempts (signoff/pending, design notes).
+   * - R33a
+     - low
+     - The documents gave the leakage bench's 155 nA as the standby current; from the uic start it is still falling at 50 to 60 ns.
+     - They give the averaging window and say the figure is still settling.
+     - standby_leakage
    * - R34
      - medium
      - Making the flow's input delays the old setup and hold would fail logic_setup_slow or bring the delay cells back through the hold repair.

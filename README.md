@@ -58,7 +58,7 @@ Every figure below comes from the CI run of commit 27b5983 (`.ci/run` in a fresh
 | Routing violations of the logic (logic_route) | 0 | 0 | | stock OpenROAD flow, sky130hd | met |
 | Logic setup and hold slack, 5% derate (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | at least 0 ns | setup 0.29 ns, hold 0.10 ns | fast, slow | routed logic | met |
 | Stretch: fast-mode access at ss (access_fast_slow_corner) | 2.0 ns | 1.81 ns | ss | every leaf of the column | met |
-| Stretch: standby leakage at 85 C (standby_leakage) | 200 nA | 155 nA | tt, 85 C | every leaf of the column | met |
+| Stretch: standby leakage at 85 C (standby_leakage) | 200 nA | 155 nA, 50 to 60 ns after the start, still settling | tt, 85 C | every leaf of the column | met |
 
 The drawn leaves have no DRC error in either deck and match their schematics in LVS, and every planted fault fails its row: strong_keeper_size fails keeper_contention_hot and, in its second entry, the model's keeper headroom (0.85 against 1.62 clean), write_complement fails write_flip, parity_bit_dropped fails parity_flag_model, and keeper_gate_net fails lvs of the slice and half-column. The cell is 6.555 x 1.950 um (12.78 um2) and one column of drawn leaves 6.555 x 92.93 um (609 um2). Read access at tt is 1.21 ns in fast mode and 1.31 ns in slow mode. Power is 0.10 mW over the specification's 1.5 mW: the drawn leaves' wiring and the routed logic took it from 1.27 to 1.92 mW, three changes brought it to 1.60 mW, and the row stays open in signoff/pending with those attempts. The decoders, barreg_timing and the top cell are not drawn yet (signoff/pending). The setup and hold characterisation (doc/setup_hold.rst), the crossing at ff, 1.98 V and -40 C for the output hold, and the power split by block (doc/design_notes.rst) were run outside CI.
 
