@@ -62,7 +62,7 @@ Every figure below comes from the CI run of commit 27b5983 (`.ci/run` in a fresh
 
 The drawn leaves have no DRC error in either deck and match their schematics in LVS, and every planted fault fails its row: strong_keeper_size fails keeper_contention_hot and, in its second entry, the model's keeper headroom (0.85 against 1.62 clean), write_complement fails write_flip, parity_bit_dropped fails parity_flag_model, and keeper_gate_net fails lvs of the slice and half-column. The cell is 6.555 x 1.950 um (12.78 um2) and one column of drawn leaves 6.555 x 92.93 um (609 um2). Read access at tt is 1.21 ns in fast mode and 1.31 ns in slow mode. Power is 0.10 mW over the specification's 1.5 mW: the drawn leaves' wiring and the routed logic took it from 1.27 to 1.92 mW, three changes brought it to 1.60 mW, and the row stays open in signoff/pending with those attempts. The decoders, barreg_timing and the top cell are not drawn yet (signoff/pending). The setup and hold characterisation (doc/setup_hold.rst), the crossing at ff, 1.98 V and -40 C for the output hold, and the power split by block (doc/design_notes.rst) were run outside CI.
 
-The CI run of commit 27b5983 took 51 minutes of wall time and 186.4 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. The CI run of commit af317d3, which changed documents and a comment only, exited 0 with the same figures, verdicts and Newton iteration counts, but took 73 minutes of wall time and 264.7 CPU-minutes on an 8-core machine of the same kind with nothing else of this project running (229.9 ngspice CPU-minutes against 158.7): each iteration cost about 45% more, and that run is over the 200 CPU-minutes. signoff runs four simulations at a time, one for every 5 GB, because a whole-macro run with the routed logic peaks at 4.9 GB. The minutes of each part in the run of commit 27b5983, from the ngspice times that `.ci/run` prints and, for the model and the flow, from their own logs:
+The CI run of commit 27b5983 took 51 minutes of wall time and 186.4 CPU-minutes (user and system of every process of `.ci/run`) on 8 cores, within the 200 CPU-minutes that let it end within 120 minutes on a 2-core machine. The CI run of commit af317d3, which changed documents and a comment only, exited 0 with the same verdicts, the figures of the table above at its rounding and pattern_fast's Newton iteration counts of 15,645 to 17,745, but took 73 minutes of wall time and 264.7 CPU-minutes on an 8-core machine of the same kind with nothing else of this project running (229.9 ngspice CPU-minutes against 158.7, about 45% more), over the 200 CPU-minutes. signoff runs four simulations at a time, one for every 5 GB, because a whole-macro run with the routed logic peaks at 4.9 GB. The minutes of each part in the run of commit 27b5983, from the ngspice times that `.ci/run` prints and, for the model and the flow, from their own logs:
 
 | Part | Runs | CPU-minutes |
 |---|---|---|
